@@ -1,0 +1,107 @@
+core transfer near zero input: dTout against dTin at codes 1, 3 and 5
+.include corner.spice
+.include ../../design/tda_core.spice
+.param ncode=3 dlya=0 dlyb=0
+
+VDD vdd 0 {vdd}
+
+* bias fixture: diodes of the core's unit devices, fed at the lock currents
+IVBP vbp 0 5u
+XPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
+IVC vdd vctrl 10u
+XDC vctrl vctrl dcf 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XDCF dcf vdd 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
+CVC vctrl 0 3p
+IVG vdd vgain {ncode*5u}
+XDG vgain vgain 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+CVG vgain 0 0.5p
+IVR vdd vref 10u
+XDR vref vref 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+CVR vref 0 0.5p
+
+* inputs through 200 ohm with 60 ps edges
+VINA ina0 0 PULSE(0 {vdd} {2n+dlya} 60p 60p 4n 10n)
+VINB inb0 0 PULSE(0 {vdd} {2n+dlyb} 60p 60p 4n 10n)
+RINA ina0 ina 200
+RINB inb0 inb 200
+VCLK clk 0 PULSE(0 {vdd} 2n 60p 60p 4n 10n)
+
+XDUT ina inb clk vdd vdd vctrl vgain vref vbp outa outb ref fb sref srefb sfb vdd 0 tda_core
+
+* two flip-flop inputs on each output
+XFA1 0 outa 0 0 vdd vdd qa1 sky130_fd_sc_hd__dfxtp_1
+XFA2 0 outa 0 0 vdd vdd qa2 sky130_fd_sc_hd__dfxtp_1
+XFB1 0 outb 0 0 vdd vdd qb1 sky130_fd_sc_hd__dfxtp_1
+XFB2 0 outb 0 0 vdd vdd qb2 sky130_fd_sc_hd__dfxtp_1
+.include ../../build/kit/dfxtp_1.spice
+
+.option reltol=1e-4
+.control
+set num_threads=1
+compose magnitudes values 100 75 50 25 20 10 5 2 1 0 1 2 5 10 20 25 50 75 100
+let inputs = magnitudes
+let j = 0
+while j < 9
+  let inputs[j] = -magnitudes[j]
+  let j = j + 1
+end
+let codes = vector(3)
+compose codes values 1 3 5
+let outputs = vector(57)
+let k = 0
+foreach n 1 3 5
+  alterparam ncode = $n
+  let j = 0
+  while j < 19
+    let da = 0
+    let db = 0
+    if inputs[j] < 0
+      let da = -inputs[j]*1e-12
+    else
+      let db = inputs[j]*1e-12
+    end
+    alterparam dlya = $&da
+    alterparam dlyb = $&db
+    reset
+    tran 10p 7n
+    let half = vdd/2
+    meas tran tia when v(ina)=half rise=1
+    meas tran tib when v(inb)=half rise=1
+    meas tran toa when v(outa)=half rise=1
+    meas tran tob when v(outb)=half rise=1
+    let din = (tib - tia)*1e12
+    let dout = (tob - toa)*1e12
+    let outputs[k] = dout
+    echo "code $n din $&din dout $&dout"
+    let k = k + 1
+    let j = j + 1
+  end
+end
+* least-squares gain over +-25..100 ps, and the step at zero from the branch fits
+let k = 0
+foreach n 1 3 5
+  let g = 1 + $n/2
+  let sx = 0
+  let sy = 0
+  let sxx = 0
+  let sxy = 0
+  foreach j 0 1 2 3 15 16 17 18
+    let x = inputs[$j]
+    let y = outputs[k+$j]
+    let sx = sx + x
+    let sy = sy + y
+    let sxx = sxx + x*x
+    let sxy = sxy + x*y
+  end
+  let slope = (8*sxy - sx*sy)/(8*sxx - sx*sx)
+  let error = (slope/g - 1)*100
+  let step = ((outputs[k+16] - slope*50) - (outputs[k+2] + slope*50))/2
+  let local = (outputs[k+10] - outputs[k+8])/(inputs[10] - inputs[8])
+  let local_error = (local/g - 1)*100
+  echo "gain_error_pct_code$n = $&error"
+  echo "step_ps_code$n = $&step"
+  echo "local_slope_error_pct_code$n = $&local_error"
+  let k = k + 19
+end
+.endc
+.end

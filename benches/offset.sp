@@ -1,0 +1,14 @@
+offset: whole circuit at zero input and setting 2.5
+.include ../design/tda_top.spice
+.include offset_stimulus.inc
+.include whole_circuit.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ina) v(inb) v(outa) v(outb) v(ready) v(en) v(pd) i(vsupply) v(xdut.vctrl)
+tran 1n $&stop_time
+wrdata offset.txt v(ina) v(inb) v(outa) v(outb) v(ready) v(en) v(pd) i(vsupply) v(xdut.vctrl)
+.endc
+.end

@@ -1,0 +1,165 @@
+* tda_core: matched half cells A, B, C, D with their edge and output buffers
+
+* Steered half cell. Both starve currents run all the time. The inner pair (ST, SC)
+* steers each current from its dump onto the middle node at the half's own edge. The
+* outer pair of the digitally controlled path (BT, BC) turns In away from X once both
+* inputs are high, so the leading half carries In from its own edge to the lagging
+* edge plus the AND delay, and the lagging half for the AND delay alone. The
+* difference is the input interval, whatever the AND delay.
+* While the own input is low, each middle node is tied to its dump node, which
+* carries the same current through a copy of the outer device. The middle node then
+* starts at its working voltage, and draws no charge from X at the own edge.
+.subckt tda_half X OUT ICG NCG ST SC BT BC PRE ON VCLAMP VDD VSS
+
+* current-starved path: four starve units of 10 uA at lock
+XIC1 IS ICG IF1 VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XIC2 IS ICG IF2 VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XIC3 IS ICG IF3 VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XIC4 IS ICG IF4 VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* footers cut Ic in sleep; Vctrl stays held on the loop capacitor
+XIF1 IF1 ON VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XIF2 IF2 ON VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XIF3 IF3 ON VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XIF4 IF4 ON VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* inner pair: small, its charge at each edge lands on the middle node
+XIP1 IT ST IS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XIP2 ID SC IS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* dump through a copy of the outer device, tied to the middle node while idle
+XID VDD VDD ID VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XIS ID SC IT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* outer pair: L=0.3 keeps the current flat as X falls; always passes for Ic
+XIO1 X VDD IT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XIO2 VDD VSS IT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* digitally controlled path: four starve units of n x 5 uA
+XNC1 NS NCG VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XNC2 NS NCG VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XNC3 NS NCG VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XNC4 NS NCG VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XNP1 NT ST NS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XNP2 ND SC NS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XND VDD VDD ND VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNS ND SC NT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XNO1 X BC NT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XNO2 VDD BT NT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
+
+* precharge, released by the early tap before the steering crossing
+XPR X PRE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* clamp holds X near 0.5 V after firing, so no starve device leaves saturation
+XCL VDD VCLAMP X VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* CX: 98 fF plus about 25 fF of devices. The leading half must not fire before the
+* stop (about 100 ps plus the AND delay at full boost), which sets this size.
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+CWX X VSS 3f
+
+* output threshold stage, then drive
+XO1P Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XO1N Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XO2P OUT Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XO2N OUT Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+.ends tda_half
+
+* Edge buffer: early tap for the precharge, then a true and complement pair.
+* C falls one stage after T rises, so every pair makes before it breaks and
+* its common node stays put. The switching instant is C falling.
+.subckt tda_edge IN PRE T C VDD VSS
+XI1P A1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XI1N A1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XI2P PRE A1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XI2N PRE A1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XI3P A3 PRE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+XI3N A3 PRE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XT4P T A3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
+XT4N T A3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+XC5P C T VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
+XC5N C T VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+* wiring to the four pairs that this edge steers
+CWT T VSS 5f
+CWC C VSS 5f
+.ends tda_edge
+
+* Both-high edge: a NAND drawn twice with its inputs swapped, so its delay is the
+* same whichever input comes last, a delay, then a true and complement pair as in
+* tda_edge. The delay must outlast the charging of the In middle node at code 1
+* (about 140 ps), because the lagging half must finish it before the stop.
+.subckt tda_both A B T C VDD VSS
+XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XN1 N A M1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XN2 M1 B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XN3 N B M2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XN4 M2 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* delay: three long-channel inverters
+XD1P D1 N VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3
+XD1N D1 N VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3
+XD2P D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3
+XD2N D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3
+XD3P N2 D2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3
+XD3N N2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3
+XI3P N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+XI3N N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XT4P T N3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
+XT4N T N3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+XC5P C T VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
+XC5N C T VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+CWT T VSS 5f
+CWC C VSS 5f
+.ends tda_both
+
+* Plain inverter
+.subckt tda_inv A Y VDD VSS WP=2 WN=1
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W={WP} L=0.15
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={WN} L=0.15
+.ends tda_inv
+
+.subckt tda_core INA INB CLK LAUNCH ON VCTRL VGAIN VREF VBP OUTA OUTB REF FB SREF SREFB SFB VDD VSS
+
+* edge buffers
+XEA INA PREA TA CA VDD VSS tda_edge
+XEB INB PREB TB CB VDD VSS tda_edge
+* replica launch: CLK gated by LAUNCH
+XLGP LN CLK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XLGP2 LN LAUNCH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XLGN1 LN CLK LM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XLGN2 LM LAUNCH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XLI LN LCK VDD VSS tda_inv WP=1 WN=0.5
+XEL LCK PREL TL CL VDD VSS tda_edge
+
+* clamp bias: a leg unit into a diode pair that copies the clamp device
+XCBP VCB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
+XCD2 VCB VCB VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XCD1 VCM VCM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15
+XCBC VCB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* both inputs high
+XAB TA TB TAB CAB VDD VSS tda_both
+* amplifying halves
+XA XA OA VCTRL VGAIN TA CA TAB CAB PREA ON VCB VDD VSS tda_half
+XB XB OB VCTRL VGAIN TB CB TAB CAB PREB ON VCB VDD VSS tda_half
+* replica C: current-starved path alone
+XC XC OC VCTRL VSS TL CL VSS VDD PREL ON VCB VDD VSS tda_half
+* replica D: digitally controlled path alone, at two units
+XD XD OD VSS VREF TL CL VSS VDD PREL ON VCB VDD VSS tda_half
+
+
+* output drivers, each into two flip-flop inputs
+XOA OA OUTA VDD VSS tda_inv WP=4 WN=2
+XOB OB OUTB VDD VSS tda_inv WP=4 WN=2
+
+* replica drivers: separate buffers for the PFD and the comparator on each
+* replica, so C and D carry the same load
+XRC1 OC FB VDD VSS tda_inv WP=2 WN=1
+XRC3 OC SFB VDD VSS tda_inv WP=4 WN=2
+XRC5 OC RC5 VDD VSS tda_inv WP=2 WN=1
+XRC6 RC5 RC6 VDD VSS tda_inv WP=2 WN=1
+XRD1 OD REF VDD VSS tda_inv WP=2 WN=1
+XRD3 OD SREF VDD VSS tda_inv WP=4 WN=2
+XRD5 OD RD5 VDD VSS tda_inv WP=2 WN=1
+XRD6 RD5 SREFB VDD VSS tda_inv WP=2 WN=1
+* dummy load matching the comparator's complement input
+CRCD RC6 VSS 2f
+
+* wiring of X_C and X_D, routed as a matched pair
+CWXC XC VSS 2f
+CWXD XD VSS 2f
+.ends tda_core
