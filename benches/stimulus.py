@@ -39,10 +39,6 @@ def linearity_schedule():
     return sweep_schedule((1, 2, 3, 4, 5), (-100, 100, -50, 50, 0, -75, 75, -25, 25))
 
 
-def offset_schedule():
-    return sweep_schedule((3,), (0, 0, 0, 0))
-
-
 def _pulse_points(times_high, level):
     points = [(0.0, 0.0)]
     for start, end in times_high:
@@ -106,7 +102,6 @@ def main():
     here = Path(__file__).parent
     (here / "amplify_stimulus.inc").write_text(sweep_stimulus(amplify_schedule()))
     (here / "linearity_stimulus.inc").write_text(sweep_stimulus(linearity_schedule()))
-    (here / "offset_stimulus.inc").write_text(sweep_stimulus(offset_schedule()))
     (here / "wake_stimulus.inc").write_text(wake_stimulus())
     return 0
 

@@ -1,4 +1,4 @@
-"""Figures of the amplify, linearity and offset benches from the waveforms that they write."""
+"""Figures of the amplify and linearity benches from the waveforms that they write."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stimulus import PERIOD, amplify_schedule, linearity_schedule, offset_schedule  # noqa: E402
+from stimulus import PERIOD, amplify_schedule, linearity_schedule  # noqa: E402
 from tools.edges import EdgeError, crossings, deviation_pct, fit, intervals, read_wrdata  # noqa: E402
 
 NOMINAL = {code: 1 + (code if 1 <= code <= 5 else 3) / 2 for code in range(8)}
@@ -73,13 +73,7 @@ def linearity(waves, vdd):
     return result
 
 
-def offset(waves, vdd):
-    inputs, outputs, _, _, _ = measure(waves, vdd, offset_schedule())
-    gain = NOMINAL[3]
-    return {"offset_ps": float(np.mean(outputs - gain * inputs) / gain * 1e12)}
-
-
-BENCHES = {"amplify": amplify, "linearity": linearity, "offset": offset}
+BENCHES = {"amplify": amplify, "linearity": linearity}
 
 
 def main():

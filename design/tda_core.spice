@@ -45,16 +45,18 @@ XNO2 VDD BT NT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8
 
 * precharge, released by the early tap before the steering crossing
 XPR X PRE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* clamp holds X near 0.5 V after firing, so no starve device leaves saturation
+* clamp holds X near 0.55 V after firing, so no starve device leaves saturation; it
+* must stay well below the output threshold, where its leakage would add to Ic
 XCL VDD VCLAMP X VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* CX: 98 fF plus about 25 fF of devices. The leading half must not fire before the
-* stop (about 100 ps plus the AND delay at full boost), which sets this size.
-XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* CX: 8 fF plus about 55 fF of devices, for a ramp of about 1.3 ns. A larger CX
+* scales the offset from starve mismatch; a smaller one lets the leading half fire
+* before the stop at code 5 and 150 ps.
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 CWX X VSS 3f
 
-* output threshold stage, then drive
-XO1P Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XO1N Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+* output threshold stage: L=0.5 for its threshold's share of the offset
+XO1P Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5
+XO1N Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XO2P OUT Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 XO2N OUT Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 .ends tda_half
@@ -63,10 +65,11 @@ XO2N OUT Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * C falls one stage after T rises, so every pair makes before it breaks and
 * its common node stays put. The switching instant is C falling.
 .subckt tda_edge IN PRE T C VDD VSS
-XI1P A1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XI1N A1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-XI2P PRE A1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XI2N PRE A1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* first stage: L=0.3 for matching, it sees the slowest edge
+XI1P A1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3
+XI1N A1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3
+XI2P PRE A1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
+XI2N PRE A1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XI3P A3 PRE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
 XI3N A3 PRE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XT4P T A3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
@@ -79,9 +82,8 @@ CWC C VSS 5f
 .ends tda_edge
 
 * Both-high edge: a NAND drawn twice with its inputs swapped, so its delay is the
-* same whichever input comes last, a delay, then a true and complement pair as in
-* tda_edge. The delay must outlast the charging of the In middle node at code 1
-* (about 140 ps), because the lagging half must finish it before the stop.
+* same whichever input comes last, then a true and complement pair as in tda_edge.
+* Its delay (about 120 ps) must outlast the edges of both inputs.
 .subckt tda_both A B T C VDD VSS
 XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
@@ -90,12 +92,8 @@ XN2 M1 B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XN3 N B M2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XN4 M2 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * delay: three long-channel inverters
-XD1P D1 N VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3
-XD1N D1 N VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3
-XD2P D2 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3
-XD2N D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3
-XD3P N2 D2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.3
-XD3N N2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.3
+XI2P N2 N VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XI2N N2 N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XI3P N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
 XI3N N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XT4P T N3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
@@ -125,9 +123,9 @@ XLGN2 LM LAUNCH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XLI LN LCK VDD VSS tda_inv WP=1 WN=0.5
 XEL LCK PREL TL CL VDD VSS tda_edge
 
-* clamp bias: a leg unit into a diode pair that copies the clamp device
+* clamp bias: a leg unit into two diodes, about 1.3 V, so the clamp holds X near 0.55 V
 XCBP VCB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
-XCD2 VCB VCB VCM VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XCD2 VCB VCB VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15
 XCD1 VCM VCM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15
 XCBC VCB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 

@@ -1,0 +1,93 @@
+Design notes
+============
+
+Each entry is a design failure met while building the macro, with its cause and the fix.
+Figures are from the schematic at the typical corner unless the entry says otherwise, and
+name the bench that gave them.
+
+Half cell
+---------
+
+**The output edge went the wrong way.** The first output chain had an odd number of
+inversions after X, so OUTA fell when the half fired. Fix: one inverter from the threshold
+stage to the pin.
+
+**Complementary steering edges broke before they made.** The complement came through an
+always-on transmission gate and fell 25 ps before the true edge rose. Every pair was off for
+that time, its common node fell by 0.4 V, and the charge to restore it came from X. The
+gain at code 3 varied from 1.97 to 3.0 with the input interval. Fix: C is the inverse of T,
+so C falls one stage after T rises and each pair makes before it breaks (tda_edge).
+
+**Two-level steering left a floating middle node (a step at zero).** With the other input's
+pair below the own pair, the middle node of the leading half lost its current at the lagging
+edge and floated up through X, taking about 1.1 fC from it: a step of about +38 ps at code 3
+(core bench). With the order swapped, the middle node was charged from the current at the
+own edge instead: about -36 ps. Splitting each current three to one between the two orders
+nulled the step only at code 3 and left +11% gain error at code 1 and -7% at code 5.
+Fix: the digitally controlled current is turned away from X by a single "both inputs high"
+edge (tda_both), common to both halves. The leading half carries In from its own edge to the
+lagging edge plus the AND delay, the lagging half for the AND delay alone, and every half
+starts under the same conditions.
+
+**The AND delay was shorter than the middle node's charging at code 1.** At code 1 (20 uA)
+the middle node took about 140 ps to reach its working voltage, longer than the 70 ps AND
+delay, so the lagging half got no boost and the leading half lost the charge: gain 1.02 at
+code 1. Fix: the middle node is tied to its dump node, which carries the same current
+through a copy of the outer device, while the own input is low. It starts at its working
+voltage, and the AND delay (about 370 ps) only has to outlast the edges.
+
+**The leading half fired before the stop at code 5.** With the AND delay in the boost, the
+leading half at 140 uA reached the threshold before the stop for inputs over about 100 ps
+(gain 2.3 at 300 ps). Fix: CX from 40 fF to 98 fF, which sets tc to about 3 ns and the linear
+range past +-250 ps at code 5.
+
+**The gain fell 2 to 4% short of 1 + n/2.** The outer devices (W=2, L=0.15) let the current
+follow X while both halves were boosted during the AND delay, and the leading half, lower on
+X, lost current. Fix: outer devices W=4, L=0.3. The core bench then gave -0.01%, -0.26% and
+-0.87% at codes 1, 3 and 5, with a step under 1 ps.
+
+**The clamp bias sat too high.** The first clamp stack (W=2, L=0.5 diode) put the clamp at
+0.74 V, right at the output threshold. Fix: W=8, L=0.15 lower diode, clamp near 0.5 V.
+
+Bias and digitally controlled currents
+---------------------------------------
+
+**A plain diode in the gain DAC gave a ratio error.** The diode's drain sat at its own VGS
+(0.68 to 0.96 V) while the starve drains sat at 0.73 to 1.32 V: +0.6% at code 1 and -0.7% at
+code 5. A series NMOS with its gate at VDD cannot lift the drain above the gate. Fix: a small
+amplifier closes the diode so that its drain follows the starve drain at every code.
+
+**The first DAC amplifier could not swing low enough** to pull VGAIN below its tail at the
+fast corner and code 1. Fix: a three-mirror amplifier whose output swings below the tail.
+
+**Plain Miller compensation rang** for about 600 ns, with a large undershoot, because 1.25 uA
+had to move a 2 pF node. Fix: a 37 kOhm zero resistor, 1:4 output mirrors and a 2.5 uA tail.
+VGAIN settles to 0.1% in 158 to 236 ns after a code change.
+
+**The bias sink worked at 0.25 V** under the VBP diode at the slow corner and read about 5%
+low. Fix: the IBIAS diode is cascoded so its drain follows VBP.
+
+**Sleep current was 57 nA** at the fast corner and 85 C from L=0.15 PMOS in the local logic
+and the VBP pull-up. Fix: L=0.5 in the block's logic and pull-ups (45 pA).
+
+**Wells of the switch copies floated** to 2.25 V when SLEEP rose. Fix: their gates go to VSS.
+
+**Opening the preset switches together stepped VCTRL** by -11 mV (tt) and -22 mV (ff), and
+slower gate edges made it worse. Fix: the VCTRL-side device opens first and fast, a dummy
+takes its charge back, and the diode-side device opens tens of ns later. The step is now
+0.21 mV or less.
+
+**The preset switch was too small at the slow corner** (W=8, L=0.5 took 154 ns and never
+finished the code-15 step) or leaked too much when wide. Fix: 10/0.5 on the VCTRL side and
+40/1 on the diode side, 117 ns at the slow corner.
+
+Control logic
+-------------
+
+**Icarus 13 crashed** on a variable declared with an initial value inside an automatic
+function. Fix: the declaration and the assignment are separate.
+
+**d_cosim could not take the vvp path from the block file.** Icarus opens it relative to the
+run folder, and the sign-off tool puts the project root into the deck and what the deck
+includes, not into cell files. Fix: the wrapper only names the model, and each deck defines
+it with the project-root path.
