@@ -8,7 +8,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ina) v(inb) v(outa) v(outb) v(ready) v(en) v(pd) i(vsupply) v(xdut.vctrl)
-tran 1n $&stop_time
+tran 5n $&stop_time
 wrdata amplify.txt v(ina) v(inb) v(outa) v(outb) v(ready) v(en) v(pd) i(vsupply) v(xdut.vctrl)
 .endc
 .end
