@@ -45,17 +45,19 @@ XNO2 VDD BT NT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8
 
 * precharge, released by the early tap before the steering crossing
 XPR X PRE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* clamp holds X near 0.55 V after firing, so no starve device leaves saturation; it
-* must stay well below the output threshold, where its leakage would add to Ic
-XCL VDD VCLAMP X VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-* CX: 8 fF plus about 55 fF of devices, for a ramp of about 1.3 ns. A larger CX
-* scales the offset from starve mismatch; a smaller one lets the leading half fire
-* before the stop at code 5 and 150 ps.
-XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
+* clamp holds X near 0.35 V (0.45 V at the slow corner) after firing, so no starve
+* device leaves saturation. W=1 keeps its leakage small at the output threshold,
+* which is only 0.72 V at the slow corner.
+XCL VDD VCLAMP X VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* CX: 32 fF plus about 40 fF of devices, for a ramp of about 1.2 ns. A larger CX
+* scales the offset from starve mismatch; a smaller one lets X of the leading half
+* fall into the outer devices' triode region before the stop at code 5.
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 CWX X VSS 3f
 
-* output threshold stage: L=0.5 for its threshold's share of the offset
-XO1P Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5
+* output threshold stage: long NMOS for matching, short PMOS to keep the threshold
+* above the clamp at the slow corner
+XO1P Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
 XO1N Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5
 XO2P OUT Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 XO2N OUT Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
@@ -123,7 +125,7 @@ XLGN2 LM LAUNCH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XLI LN LCK VDD VSS tda_inv WP=1 WN=0.5
 XEL LCK PREL TL CL VDD VSS tda_edge
 
-* clamp bias: a leg unit into two diodes, about 1.3 V, so the clamp holds X near 0.55 V
+* clamp bias: a leg unit into two diodes, about 1.26 V at typical
 XCBP VCB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
 XCD2 VCB VCB VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15
 XCD1 VCM VCM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15

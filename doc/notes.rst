@@ -46,8 +46,20 @@ follow X while both halves were boosted during the AND delay, and the leading ha
 X, lost current. Fix: outer devices W=4, L=0.3. The core bench then gave -0.01%, -0.26% and
 -0.87% at codes 1, 3 and 5, with a step under 1 ps.
 
-**The clamp bias sat too high.** The first clamp stack (W=2, L=0.5 diode) put the clamp at
-0.74 V, right at the output threshold. Fix: W=8, L=0.15 lower diode, clamp near 0.5 V.
+**The clamp sat at the output threshold.** The first clamp stack (W=2, L=0.5 diode) put the
+clamp at 0.74 V, right at the output threshold, and its leakage near the threshold varied
+with mismatch: the offset bench gave a sigma of 54 ps. After the clamp was lowered to 0.56 V
+and the threshold stage was made long-channel (W=4/2, L=0.5), the output never fired at
+the slow corner: that stage's threshold was 0.61 V there, and the clamp held X at 0.60 V.
+Fix: clamp device W=1 (X at 0.32 V typical, 0.41 V slow, 0.25 V fast at code 0) and a
+threshold stage with a short PMOS (threshold 0.72 V slow, 0.90 V typical, 1.09 V fast).
+
+**The offset was far above 6 ps.** Three attempts on the offset bench (30 seeds, typical):
+54 ps sigma with CX = 98 fF and the high clamp; about 10 ps over 16 seeds with CX = 32 fF,
+the AND delay cut to about 120 ps and the lower clamp; about 8 ps over 16 seeds with CX =
+8 fF and a long-channel first edge-buffer stage. The remaining offset follows the same
+seeds whatever the size of the threshold stage, so starve mismatch over the ramp time is
+the likely main term. The row stays open in signoff/pending.
 
 Bias and digitally controlled currents
 ---------------------------------------
