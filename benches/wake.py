@@ -22,19 +22,35 @@ def figures(waves, vdd):
     if time[-1] < pd_end:
         raise EdgeError(f"the waveform ends at {time[-1] * 1e6:.3f} us, inside power-down")
     windows = [(cycle * PERIOD + 10e-9, cycle * PERIOD + 60e-9) for cycle, _ in pairs]
-    inputs = intervals(waves, "v(ina)", "v(inb)", windows, vdd / 2)
-    outputs = intervals(waves, "v(outa)", "v(outb)", windows, vdd / 2)
+    if time[-1] < windows[-1][1]:
+        raise EdgeError(f"the waveform ends at {time[-1] * 1e6:.3f} us, before the last input pair")
 
-    # gain of each pair of neighbouring input pairs; settled from the first that stays within the limit
-    gains = (outputs[1:] - outputs[:-1]) / (inputs[1:] - inputs[:-1])
-    errors = 100 * np.abs(gains / NOMINAL_GAIN - 1)
-    settled = None
-    for index in range(len(errors)):
-        if np.all(errors[index:] <= LIMIT_PCT):
-            settled = index
-            break
+    # a pair before the amplifier is awake gives no output edge, and counts as not settled
+    measured = []
+    for window in windows:
+        try:
+            inputs = intervals(waves, "v(ina)", "v(inb)", [window], vdd / 2)[0]
+            outputs = intervals(waves, "v(outa)", "v(outb)", [window], vdd / 2)[0]
+        except EdgeError:
+            measured.append(None)
+        else:
+            measured.append((inputs, outputs))
+
+    # gain of neighbouring input pairs; settled from the first that stays within the limit
+    errors = []
+    for before, after in zip(measured[:-1], measured[1:]):
+        if before is None or after is None or after[0] == before[0]:
+            errors.append(float("inf"))
+        else:
+            gain = (after[1] - before[1]) / (after[0] - before[0])
+            errors.append(100 * abs(gain / NOMINAL_GAIN - 1))
+    errors = np.array(errors)
+    settled = next((index for index in range(len(errors)) if np.all(errors[index:] <= LIMIT_PCT)), None)
     if settled is None:
-        wake_us = float("inf")
+        # no wake time exists; the figure is left out, so its row reads as not measured
+        print(f"wake: the gain is not within {LIMIT_PCT}% at the end of the run, "
+              f"errors {errors.round(2)} %, so wake_us is not printed", file=sys.stderr)
+        wake_us = None
     else:
         wake_us = (windows[settled + 1][1] - pd_end) * 1e6
 
@@ -42,14 +58,18 @@ def figures(waves, vdd):
     inside = (time >= pd_start + (pd_end - pd_start) / 2) & (time <= pd_end - PERIOD)
     current = -np.trapezoid(waves["i(vsupply)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
+    # Vctrl at the same phase of the cycle: before power-down, once the hold switch has
+    # opened, and after wake before tracking resumes. Between the last two the footers
+    # are off, which lifts Vctrl by about 0.2 V until they are on again.
     control = waves["v(xdut.vctrl)"]
     at = lambda moment: float(np.interp(moment, time, control))  # noqa: E731
+    before = at(pd_start - PERIOD)
     return {
         "wake_us": wake_us,
         "wake_gain_error_pct": float(errors[-1]),
         "pd_current_ua": current * 1e6,
-        "vctrl_entry_step_mv": (at(pd_start + 2 * PERIOD) - at(pd_start)) * 1e3,
-        "vctrl_droop_mv": (at(pd_end) - at(pd_start + 2 * PERIOD)) * 1e3,
+        "vctrl_entry_step_mv": (at(pd_start + 2 * PERIOD) - before) * 1e3,
+        "vctrl_sleep_change_mv": (at(pd_end + 5 * PERIOD) - before) * 1e3,
     }
 
 
@@ -62,7 +82,8 @@ def main():
         print(f"wake: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.4g}")
+        if value is not None:
+            print(f"{name} = {value:.4g}")
     return 0
 
 

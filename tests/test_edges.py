@@ -81,3 +81,13 @@ def test_missing_column_and_crossing_fail():
 def test_fit_needs_two_points():
     with pytest.raises(EdgeError):
         fit([1.0], [2.0])
+
+
+def test_repeated_time_point_is_kept_and_backwards_time_fails(tmp_path):
+    good = tmp_path / "repeated.txt"
+    good.write_text("time v(a)\n0 0\n1e-9 0.5\n1e-9 0.7\n2e-9 1.8\n")
+    assert crossings(*read_wrdata(good).values(), THRESHOLD) / PS == pytest.approx([1000 + 200 / 1.1], abs=0.1)
+    bad = tmp_path / "backwards.txt"
+    bad.write_text("time v(a)\n0 0\n2e-9 0.5\n1e-9 1.8\n")
+    with pytest.raises(EdgeError, match="backwards"):
+        read_wrdata(bad)

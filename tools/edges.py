@@ -47,8 +47,9 @@ def read_wrdata(path):
     if names is None or len(rows) < 2:
         raise EdgeError(f"{path}: no waveform in the file")
     data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise EdgeError(f"{path}: time does not increase")
+    # ngspice repeats a time point at a breakpoint, so equal times are kept
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise EdgeError(f"{path}: time runs backwards")
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
