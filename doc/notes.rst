@@ -61,6 +61,18 @@ the AND delay cut to about 120 ps and the lower clamp; about 8 ps over 16 seeds 
 seeds whatever the size of the threshold stage, so starve mismatch over the ramp time is
 the likely main term. The row stays open in signoff/pending.
 
+**The gain runs high at the fast corner.** The first whole run gave a worst gain error of
+2.50% at tt, 1.54% at ss and 3.55% at ff (setting 2.5 and most codes about 1% higher at
+ff than at tt), so the function, startup_gain and gain_error rows miss at ff and the gain
+after wake settles at 3.2% there. The core bench with a bias fixture gives about +2% at
+code 3 already, and the step at zero (1.6 to 2.2 ps at codes 3 and 5) inflates the
+least-squares slope. Not fixed yet.
+
+**The wake figures could not be read.** The first wake post script required an output edge
+in every pair after wake, but the amplifier is off for the first pairs, and the reader
+refused the repeated time point that ngspice writes at a breakpoint. Fix: a pair without an
+output edge counts as not settled, and equal time points are kept.
+
 Bias and digitally controlled currents
 ---------------------------------------
 

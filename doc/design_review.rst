@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and again
+afterwards from the specification and the plan alone. Each fault they showed is a row
+below, with the fix that the design now carries and the bench or run that covers it. The
+figure is from the schematic at the typical corner and names its run; "not run yet" says
+which part of the project will run it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 20 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - 1
+     - Switched starve currents put charge on X: a step at zero input of tens of ps.
+     - Serious
+     - Starve currents run all the time and are steered. The digitally controlled
+       current is turned away by one both-high edge common to both halves, and every
+       middle node starts at its working voltage.
+     - Core bench (``make block-core``), codes 1, 3 and 5; gain_error and linearity rows
+     - Step -0.15, 1.62 and 2.18 ps at codes 1, 3 and 5, over the 1 ps aimed at; gain
+       -0.03%, +2.03%, +1.07% over +-25 to 100 ps (core bench, bias fixture). The local
+       slope between -1 and +1 ps is 12% high at code 3. Both are listed in
+       signoff/pending.
+   * - 2
+     - Gating skew between two threshold crossings, 20 to 30 ps over corners.
+     - Serious
+     - Both halves start at their own edge and stop at the same both-high edge, so the
+       skew of that edge cancels in the difference.
+     - Core bench at tt, ss and ff
+     - tt as in row 1; ss and ff not run yet (the corner crossings)
+   * - 3
+     - Starve drains moving kick Vctrl, so a replica firing alone runs at another
+       current than A and B firing together.
+     - Serious
+     - Steering keeps the starve drains still until a half has fired, and a clamp holds X
+       near 0.5 V after firing, so no starve device leaves saturation.
+     - Loop bench (replica lock residual); a bench of a replica firing alone against A and
+       B together is not built yet
+     - Lock residual 1 ps (loop bench, tt)
+   * - 4
+     - vgain and vref kicked by tens of mV per start.
+     - Serious
+     - Steering, a 0.5 pF bypass and an amplifier-closed diode in each gain DAC.
+     - DAC bench (``make block-dac``)
+     - VGAIN step 1.34 mV for a 0.4 V drain step; code 3 to 1 settles in 207 ns
+   * - 5
+     - Unequal loads on the replica outputs set Ic 0.5 to 1% high.
+     - Serious
+     - Separate, identical buffers for the PFD and the comparator on each replica, with a
+       dummy for the comparator's complement input.
+     - Core bench prints C against D at equal current
+     - 0.07 ps between C and D at equal current (core, bias fixture, an earlier cut of the
+       half cell; not run again on the final one)
+   * - 6
+     - The gain budget used the whole 3% at setting 2.5.
+     - Serious
+     - Budget at the worst code, starves and DAC diodes from one L=4 unit.
+     - function and gain_error rows at every corner; 30-seed gain run
+     - See the results table in the README; the 30-seed gain run is not run yet
+   * - 7
+     - PD before the first READY, or EN with PD high, woke into tracking uncalibrated.
+     - Serious
+     - Calibrated flag; PD before it disconnects the preset and forces a full
+       calibration; EN rising waits for PD low.
+     - Logic bench (``make logic-test``); whole-circuit decks not built yet
+     - Logic bench: failures = 0
+   * - 8
+     - PD cut the bias before the hold switch opened.
+     - Serious
+     - Every power-down action follows the synchronised PD in order.
+     - Logic bench; wake bench prints vctrl_entry_step_mv
+     - Logic bench: failures = 0. Vctrl moves -0.0003 mV (ss) and -0.0007 mV (ff) from
+       before PD to the open hold switch, and -0.04 mV (ss) and -0.11 mV (ff) across the
+       whole 100 us sleep (wake bench, 85 C, waveforms of the f691859 run)
+   * - 9
+     - The logic stayed clocked in power-down (2.5 uA).
+     - Minor
+     - The logic gates its own clock in power-down.
+     - pd_current row
+     - 14.0 uA at ff and 85 C against the 1 uA stretch row (wake bench, f691859 run); the
+       largest share is not found yet
+   * - 10
+     - GAIN sampled asynchronously could load a code that was neither old nor new.
+     - Minor
+     - A code is accepted after two equal samples.
+     - Logic bench; amplify bench changes the code at a CLK fall seven times
+     - Logic bench: failures = 0
+   * - 11
+     - The first SAR trial starts Cloop from 0 V.
+     - Minor
+     - The preset is connected at the first trial code from EN, and the first trial is
+       held two cycles.
+     - startup rows at the slow corner
+     - Preset bench: VCTRL settles from 0 V in 40 ns (tt) and 117 ns (ss)
+   * - 12
+     - The wake run is 107 us of circuit time.
+     - Minor
+     - Counted in the CI time.
+     - CI time in the README
+     - 58 minutes of CI on 8 cores (README)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 28 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 13
+     - A sleep far longer than 100 us lets Vctrl droop, and wake skips the SAR.
+     - Serious
+     - The logic counts CLK cycles in power-down; past 1024 cycles (204.8 us) it clears
+       the calibrated flag, so wake runs the whole calibration.
+     - Logic bench: 1100 cycles of power-down recalibrates fully (failures = 0)
+   * - 14
+     - The gain budget leaves no room for mismatch.
+     - Serious
+     - Not fixed yet. The gain DAC's mismatch alone gave a ratio sigma near 1.5% in an
+       8-seed trial at tt, because each DAC has one diode unit and W=4, L=2 legs.
+     - Still open, listed in signoff/pending (gain mismatch run)
+   * - 15
+     - The 200 start-up and wake records on the model are in no bench.
+     - Serious
+     - Not built yet: the model does not exist.
+     - Listed in signoff/pending (model)

@@ -1,0 +1,111 @@
+# maiden-stretch
+
+maiden-stretch is a SKY130 time-difference amplifier macro. It takes two rising edges,
+INA and INB, and returns OUTA and OUTB with the interval between them multiplied by
+G = 1 + n/2, where n is the 3-bit GAIN code (1 to 5, so G is 1.5 to 3.5; codes 0, 6 and 7
+give 2.5). It is the residue amplifier between the coarse and fine stages of the TDC in a
+delay and jitter measurement unit. The gain is set by a ratio of currents, and a replica
+loop calibrates it at every enable and holds the calibration through power-down.
+
+## Design
+
+Each amplifying half integrates on a node X, precharged to VDD. A current-starved
+current Ic, set by Vctrl, is steered onto X at the half's own edge. A digitally controlled
+current In = n x 20 uA is steered onto X at the same edge and steered away at a "both
+inputs high" edge that is common to the two halves. The leading half therefore carries
+Ic + In for the input interval longer than the lagging half, and the output edges cross
+the threshold G x dTin apart, with G = 1 + In/Ic.
+
+Two replica halves, C (Ic alone) and D (two units of the digitally controlled current),
+fire on every CLK rise. A phase-frequency detector and charge pump move Vctrl until they
+fire together, so Ic equals two units and G = 1 + n/2 at every corner. At enable a 4-step
+SAR, guided by a StrongARM time comparator, presets Vctrl before the pump takes over.
+
+```
+ INA,INB ─► edge buffers ─► half A ◄── both-high edge ──► half B ─► output drivers ─► OUTA,OUTB
+                              ▲  VGAIN (n units)            ▲
+                              │ Vctrl                       │          tda_core
+ CLK ─► launch ─► replica C (Ic) ─┐   replica D (2 units, VREF) ─┐
+ ─────────────────────────────────┼──────────────────────────────┼───────────────────────
+                                  ▼                              ▼
+                    tda_pfd ─► tda_cp (hold, discharge, Cloop) ─► Vctrl
+                    tda_saff ─► tda_ctrl (SAR, handover, READY, power-down, gain decode)
+ IBIAS ─► tda_bias ─► tda_gain_dac (n) ─► VGAIN      tda_preset (4 bits) ─► Vctrl
+                  └► tda_gain_dac (2) ─► VREF
+```
+
+| Block | File | Function |
+|---|---|---|
+| tda_core | design/tda_core.spice | Half cells A, B, C, D, edge buffers, both-high edge, drivers |
+| tda_bias | design/tda_bias.spice | IBIAS diode, leg gate VBP, bias gate VBN |
+| tda_gain_dac | design/tda_gain_dac.spice | Binary-weighted legs into an amplifier-closed diode (VGAIN, VREF) |
+| tda_preset | design/tda_preset.spice | 4-bit preset current into a copy of the starve devices |
+| tda_pfd | design/tda_pfd.spice | Tri-state phase-frequency detector |
+| tda_cp | design/tda_cp.spice | Charge pump, hold and discharge switches, 1 pF loop capacitor |
+| tda_saff | design/tda_saff.spice | StrongARM time comparator with a NAND SR latch |
+| tda_ctrl | rtl/tda_ctrl.sv, design/tda_ctrl.spice | Control logic, run in ngspice through d_cosim and kit buffers |
+| tda_top | design/tda_top.spice | Connects the blocks |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | input | 5 MHz. Its rise launches the replicas; the logic runs on its fall. Keep it running while EN is high |
+| IBIAS | input | 10 uA sourced into the pin |
+| EN | input | Low powers down, resets the logic and discharges Cloop. Rising starts calibration |
+| PD | input | High powers down and holds Vctrl. Falling wakes without a SAR once calibrated, unless the sleep passed 1024 cycles |
+| GAIN[2:0] | input | Code n, accepted after two equal samples at CLK falls |
+| INA, INB | input | Rising edge pair, 20 ns after CLK rises, low again at least 10 ns before the next rise |
+| OUTA, OUTB | output | Amplified edge pair |
+| READY | output | High while calibrated and tracking |
+
+## Results
+
+All figures come from the schematic (no block is drawn yet). They are from the CI run
+`signoff run signoff/tda.toml` of commit f691859 on 2026-12-20 (its spec/table.md), except
+the two wake figures, which were read from that run's wake waveforms by the corrected wake
+post script of the next commit. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and
+ff (1.98 V, 85 C); wake and power-down are at 85 C.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| Gain error at setting 2.5 | at most 3% | 2.50% tt, 1.41% ss, 3.55% ff | schematic | missed at ff, pending (layout not drawn) |
+| Worst gain error over codes 0 to 7, typical | at most 3% | 2.50% | schematic, tt | met |
+| Worst gain error over codes 0 to 7, every corner | at most 3% | 2.50% tt, 1.54% ss, 3.55% ff | schematic | missed at ff, pending |
+| Deviation from the best-fit line, +-100 ps | at most 2% | 0.19% | schematic, tt | met |
+| Input-referred offset, sigma of 30 seeds | at most 6 ps | 7.58 ps | schematic, tt | missed, pending |
+| Enable to READY | at most 10 us | 4.65 us | schematic, every corner | met |
+| Gain error in the first cycles after READY | at most 3% | 2.50% tt, 1.41% ss, 3.55% ff | schematic | missed at ff, pending |
+| Wake after 100 us of power-down | at most 2 us | 1.16 us ss; none at ff (gain settles at 3.2%) | schematic, 85 C | missed at ff, pending |
+| Replica loop, ratio of successive errors | 0 to 0.9 | 0.38 to 0.68 | schematic, every corner | met |
+| Active power | at most 1.5 mW | 1.21 mW | schematic, tt | met |
+| Power-down current (stretch) | at most 1 uA | 14.0 uA | schematic, ff 85 C | missed, gates nothing |
+| Model agreement, model linearity, logic bench, flow | | not built | | pending |
+
+The planted fault (UP and DN swapped at the charge pump, tests/faults/pump_swapped.patch)
+was caught by the loop row in the same run. Block-bench figures are in doc/design_review.rst
+and doc/notes.rst.
+
+## Use
+
+`make` runs the main job: the whole circuit at the typical corner (the amplify bench), and
+prints its figures. `make test` runs everything that CI runs: the build, the logic bench,
+the edge-timing tests and `signoff run` on every configuration in signoff/, then prints
+signoff/pending. Block benches run one at a time with `make block-NAME CORNER=tt|ss|ff`
+(core, bias, dac, preset, pfd, cp, saff, hold, ctrl, sizing), and `make sizing` rewrites
+doc/sizing_table.rst from the gm/ID and delay sweeps.
+
+The project needs the sign-off command `signoff`, which is installed on the machine and
+is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. Rows and parts that are not met or not built yet are listed in signoff/pending
+with their reasons.
+
+Other tools come from the machine image: ngspice 45, Icarus Verilog 13 and the SKY130 kit
+under PDK_ROOT. CI installs make and gawk from Debian and numpy and pytest from PyPI.
+
+CI took 58 minutes on this machine's 8 cores (the run of commit f691859): 52 minutes of
+sign-off simulation, with the amplify bench (22 us of circuit time at three corners, about
+50 minutes each) and the wake bench (109 us at two corners) the longest, and 5.5 minutes
+for the planted fault. That is over the 30-minute aim, and a 2-core machine would need
+about three times as long.
