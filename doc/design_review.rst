@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and again
-afterwards from the specification and the plan alone. Each fault they showed is a row
-below, with the fix that the design now carries and the bench or run that covers it. The
+The plan was reviewed before design work, and again afterwards, from the specification and
+the plan alone. Each fault that the reviews showed with a failing case is a row below, with the fix that the design now carries and the bench or run that covers it. The
 figure is from the schematic at the typical corner and names its run; "not run yet" says
 which part of the project will run it.
 
