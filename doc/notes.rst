@@ -123,7 +123,8 @@ Benches
 reltol 1e-5, the amplify bench (22.4 us of circuit time) took 58 minutes a corner while eight
 runs shared the eight cores, against its 60-minute limit, and the CI run that followed
 ended SIGNOFF FAIL after 66 minutes. Its printed tail did not name the failing item; a
-bench past its limit counts as a failure, and nothing else failed in the same commit's
-run here. Fix: reltol 1e-4 for every bench. The amplify bench at tt then took 25 minutes
+bench past its limit counts as a failure. Run here on the same commit, the spec check
+ended OPEN (every failing row pending) and the planted fault's run failed its loop row as
+it should. Fix: reltol 1e-4 for every bench. The amplify bench at tt then took 25 minutes
 alone, and each code's gain error moved by +0.05 to +0.09% against the 1e-5 run (2.57%
 against 2.50% at code 3).
