@@ -29,7 +29,12 @@ signoff-all:
 clean:
 	rm -rf $(BUILD)
 
-.PHONY: main build stimulus-check test signoff-all clean
+# design review decks, once at typical
+review: build
+	signoff sim signoff/tda.toml review_search --corner tt
+	signoff sim signoff/tda.toml review_enable --corner tt
+
+.PHONY: main build stimulus-check test signoff-all clean review
 
 # corner header for block benches
 corner_process_tt := tt

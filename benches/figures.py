@@ -1,4 +1,4 @@
-"""Figures of the whole-circuit benches (amplify, linearity, wake) from the waveforms that they write."""
+"""Figures of the whole-circuit benches (amplify, linearity, wake and the review decks) from the waveforms that they write."""
 
 import os
 import sys
@@ -9,7 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stimulus import PERIOD, amplify_schedule, linearity_schedule, wake_schedule  # noqa: E402
+from stimulus import (EDGE, PERIOD, amplify_schedule, linearity_schedule, review_enable_schedule,  # noqa: E402
+                      review_search_schedule, wake_schedule)
 from tools.edges import EdgeError, crossings, deviation_pct, fit, intervals, read_wrdata  # noqa: E402
 
 NOMINAL = {code: 1 + (code if 1 <= code <= 5 else 3) / 2 for code in range(8)}
@@ -37,6 +38,13 @@ def measure(waves, vdd, schedule):
     return inputs, outputs, codes, windows, (ready[0] - enable[0]) * 1e6
 
 
+def supply_current(waves, start, end):
+    """Mean current drawn from the supply between two times."""
+    time = waves["time"]
+    inside = (time >= start) & (time <= end)
+    return -np.trapezoid(waves["i(vsupply)"][inside], time[inside]) / (end - start)
+
+
 def amplify(waves, vdd):
     inputs, outputs, codes, windows, ready_us = measure(waves, vdd, amplify_schedule())
     errors = {}
@@ -45,11 +53,14 @@ def amplify(waves, vdd):
         slope, _ = fit(inputs[chosen], outputs[chosen])
         errors[int(code)] = 100 * (slope / NOMINAL[int(code)] - 1)
 
-    # supply power over the first block, which amplifies every cycle
+    # supply power over the first block, which amplifies every cycle, and over the two
+    # whole cycles without input pairs after the first code change (3 to 0, both n = 3)
     time = waves["time"]
     start, end = windows[0][0] - 10e-9, windows[7][0] - 10e-9 + PERIOD
-    inside = (time >= start) & (time <= end)
-    current = -np.trapezoid(waves["i(vsupply)"][inside], time[inside]) / (end - start)
+    current = supply_current(waves, start, end)
+    _, changes, _ = amplify_schedule()
+    idle_start = changes[1][0] + PERIOD / 2
+    idle_current = supply_current(waves, idle_start, idle_start + 2 * PERIOD)
 
     result = {
         "ready_us": ready_us,
@@ -57,6 +68,7 @@ def amplify(waves, vdd):
         "gain_error_pct": abs(errors[3]),
         "worst_setting_error_pct": max(abs(value) for value in errors.values()),
         "power_mw": current * vdd * 1e3,
+        "idle_power_mw": idle_current * vdd * 1e3,
     }
     for code, value in errors.items():
         result[f"code{code}_error_pct"] = value
@@ -116,8 +128,7 @@ def wake(waves, vdd):
         wake_us = (windows[settled + 1][1] - pd_end) * 1e6
 
     # supply current over the second half of power-down
-    inside = (time >= pd_start + (pd_end - pd_start) / 2) & (time <= pd_end - PERIOD)
-    current = -np.trapezoid(waves["i(vsupply)"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    current = supply_current(waves, pd_start + (pd_end - pd_start) / 2, pd_end - PERIOD)
 
     # Vctrl at the same phase of the cycle: before power-down, once the hold switch has
     # opened, and after wake before tracking resumes. Between the last two the footers
@@ -134,7 +145,43 @@ def wake(waves, vdd):
     }
 
 
-BENCHES = {"amplify": amplify, "linearity": linearity, "wake": wake}
+def review(waves, vdd, schedule):
+    """Power-down before calibration: READY stays low asleep, wake runs the whole search."""
+    pairs, (pd_start, pd_end), _ = schedule
+    half = vdd / 2
+    time = waves["time"]
+    windows = [(cycle * PERIOD + 10e-9, cycle * PERIOD + 60e-9) for cycle, _ in pairs]
+    if time[-1] < windows[-1][1]:
+        raise EdgeError(f"the waveform ends at {time[-1] * 1e6:.3f} us, before the last input pair")
+
+    ready = crossings(time, waves["v(ready)"], half)
+    wake = pd_end + EDGE / 2
+    after = ready[ready > wake]
+    if not after.size:
+        raise EdgeError("READY never rises after wake")
+    if after[0] > windows[0][0]:
+        raise EdgeError(f"READY rises at {after[0] * 1e6:.3f} us, after the first input pair")
+
+    # preset connection once the logic has seen PD (two synchroniser cycles and one more)
+    connect = waves["v(xdut.connect)"] > half
+    asleep = (time > pd_start + 3 * PERIOD) & (time < pd_end)
+    step = np.diff(time, append=time[-1])
+
+    inputs = intervals(waves, "v(ina)", "v(inb)", windows, half)
+    outputs = intervals(waves, "v(outa)", "v(outb)", windows, half)
+    slope, _ = fit(inputs, outputs)
+    return {
+        "ready_rises_asleep": float(np.count_nonzero(ready < wake)),
+        "ready_after_wake_us": (after[0] - pd_end) * 1e6,
+        "connect_asleep_ns": float(np.sum(step[connect & asleep])) * 1e9,
+        "connect_after_wake": float(np.any(connect[time > wake])),
+        "gain_error_pct": 100 * (slope / NOMINAL[3] - 1),
+    }
+
+
+BENCHES = {"amplify": amplify, "linearity": linearity, "wake": wake,
+           "review_search": lambda waves, vdd: review(waves, vdd, review_search_schedule()),
+           "review_enable": lambda waves, vdd: review(waves, vdd, review_enable_schedule())}
 
 
 def main():

@@ -57,10 +57,10 @@ CWX X VSS 3f
 
 * output threshold stage: long NMOS for matching, short PMOS to keep the threshold
 * above the clamp at the slow corner
-XO1P Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
-XO1N Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5
-XO2P OUT Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XO2N OUT Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XO1P Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO1N Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XO2P OUT Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XO2N OUT Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tda_half
 
 * Edge buffer: early tap for the precharge, then a true and complement pair.
@@ -68,16 +68,16 @@ XO2N OUT Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 * its common node stays put. The switching instant is C falling.
 .subckt tda_edge IN PRE T C VDD VSS
 * first stage: L=0.3 for matching, it sees the slowest edge
-XI1P A1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3
-XI1N A1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3
-XI2P PRE A1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
-XI2N PRE A1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-XI3P A3 PRE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
-XI3N A3 PRE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-XT4P T A3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
-XT4N T A3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
-XC5P C T VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
-XC5N C T VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+XI1P A1 IN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI1N A1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2P PRE A1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI2N PRE A1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI3P A3 PRE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI3N A3 PRE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4P T A3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT4N T A3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC5P C T VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XC5N C T VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * wiring to the four pairs that this edge steers
 CWT T VSS 5f
 CWC C VSS 5f
@@ -87,29 +87,29 @@ CWC C VSS 5f
 * same whichever input comes last, then a true and complement pair as in tda_edge.
 * Its delay (about 120 ps) must outlast the edges of both inputs.
 .subckt tda_both A B T C VDD VSS
-XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XN1 N A M1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XN2 M1 B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XN3 N B M2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XN4 M2 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 N A M1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 M1 B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN3 N B M2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN4 M2 A VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * delay: three long-channel inverters
-XI2P N2 N VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
-XI2N N2 N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XI3P N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15
-XI3N N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-XT4P T N3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
-XT4N T N3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
-XC5P C T VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
-XC5N C T VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+XI2P N2 N VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2N N2 N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3P N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XI3N N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4P T N3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XT4N T N3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XC5P C T VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XC5N C T VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 CWT T VSS 5f
 CWC C VSS 5f
 .ends tda_both
 
 * Plain inverter
 .subckt tda_inv A Y VDD VSS WP=2 WN=1
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W={WP} L=0.15
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={WN} L=0.15
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W={WP} L=0.15 ad={WP*0.29} as={WP*0.29} pd={2*WP+0.58} ps={2*WP+0.58}
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={WN} L=0.15 ad={WN*0.29} as={WN*0.29} pd={2*WN+0.58} ps={2*WN+0.58}
 .ends tda_inv
 
 .subckt tda_core INA INB CLK LAUNCH ON VCTRL VGAIN VREF VBP OUTA OUTB REF FB SREF SREFB SFB VDD VSS
@@ -118,17 +118,17 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={WN} L=0.15
 XEA INA PREA TA CA VDD VSS tda_edge
 XEB INB PREB TB CB VDD VSS tda_edge
 * replica launch: CLK gated by LAUNCH
-XLGP LN CLK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XLGP2 LN LAUNCH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XLGN1 LN CLK LM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XLGN2 LM LAUNCH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XLGP LN CLK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLGP2 LN LAUNCH VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLGN1 LN CLK LM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLGN2 LM LAUNCH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLI LN LCK VDD VSS tda_inv WP=1 WN=0.5
 XEL LCK PREL TL CL VDD VSS tda_edge
 
 * clamp bias: a leg unit into two diodes, about 1.26 V at typical
-XCBP VCB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2
-XCD2 VCB VCB VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15
-XCD1 VCM VCM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15
+XCBP VCB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCD2 VCB VCB VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCD1 VCM VCM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCBC VCB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
 * both inputs high

@@ -26,9 +26,9 @@ First review
        current is turned away by one both-high edge common to both halves, and every
        middle node starts at its working voltage.
      - Core bench (``make block-core``), codes 1, 3 and 5; gain_error and linearity rows
-     - Step -0.15, 1.62 and 2.18 ps at codes 1, 3 and 5, over the 1 ps aimed at; gain
-       -0.03%, +2.03%, +1.07% over +-25 to 100 ps (core bench, bias fixture). The local
-       slope between -1 and +1 ps is 12% high at code 3. Both are listed in
+     - Step 0.01, 1.44 and 2.35 ps at codes 1, 3 and 5, over the 1 ps aimed at; gain
+       +0.45%, +1.55%, +0.54% over +-25 to 100 ps (core bench, bias fixture). The local
+       slope between -1 and +1 ps is 9.8% high at code 3. Both are listed in
        signoff/pending.
    * - 2
      - Gating skew between two threshold crossings, 20 to 30 ps over corners.
@@ -36,30 +36,38 @@ First review
      - Both halves start at their own edge and stop at the same both-high edge, so the
        skew of that edge cancels in the difference.
      - Core bench at tt, ss and ff
-     - tt as in row 1; ss and ff not run yet (the corner crossings)
+     - tt as in row 1. ss (1.62 V, -40 C): gain +0.84%, +0.62%, +0.10% and step 0.28,
+       0.97, 1.78 ps at codes 1, 3 and 5. ff (1.98 V, 85 C): gain -0.96%, +1.78%,
+       +0.83% and step -0.48, 0.65, 0.96 ps
    * - 3
      - Starve drains moving kick Vctrl, so a replica firing alone runs at another
        current than A and B firing together.
      - Serious
      - Steering keeps the starve drains still until a half has fired, and a clamp holds X
        near 0.5 V after firing, so no starve device leaves saturation.
-     - Loop bench (replica lock residual); a bench of a replica firing alone against A and
-       B together is not built yet
-     - Lock residual 1 ps (loop bench, tt)
+     - Replica bench (``make block-replica``): the Vctrl step across a replica firing and
+       across A and B firing together, Vctrl held on 1.02 pF; loop bench (lock residual)
+     - Vctrl step 0.0006 mV for the replicas and 0.0013 mV for A and B together (tt);
+       0.0003 and 0.0004 mV (ss), 0.008 and 0.003 mV (ff). Lock residual 1 ps (loop
+       bench, tt, before junction areas were added)
    * - 4
      - vgain and vref kicked by tens of mV per start.
      - Serious
      - Steering, a 0.5 pF bypass and an amplifier-closed diode in each gain DAC.
-     - DAC bench (``make block-dac``)
-     - VGAIN step 1.34 mV for a 0.4 V drain step; code 3 to 1 settles in 207 ns
+     - DAC bench (``make block-dac``); replica bench (kicks on a diode fixture with
+       0.5 pF)
+     - DAC bench: VGAIN step 1.34 mV for a 0.4 V drain step; code 3 to 1 settles in
+       207 ns. Replica bench: VGAIN moves at most 0.65 mV as A and B fire (0.80 ss,
+       0.71 ff); VREF at most 3.2 mV as D fires (1.1 ss, 7.6 ff), mostly after the
+       ramp: its mean over the ramp moves -0.08 mV (-0.10 ss, -0.10 ff)
    * - 5
      - Unequal loads on the replica outputs set Ic 0.5 to 1% high.
      - Serious
      - Separate, identical buffers for the PFD and the comparator on each replica, with a
        dummy for the comparator's complement input.
-     - Core bench prints C against D at equal current
-     - 0.07 ps between C and D at equal current (core, bias fixture, an earlier cut of the
-       half cell; not run again on the final one)
+     - Replica bench (``make block-replica``): C against D at equal current
+     - C fires 0.38 ps after D (tt), -0.13 ps (ss), 0.72 ps (ff), on a 1.9 to 2.6 ns
+       replica delay: under 0.04% of the delay
    * - 6
      - The gain budget used the whole 3% at setting 2.5.
      - Serious
@@ -71,8 +79,12 @@ First review
      - Serious
      - Calibrated flag; PD before it disconnects the preset and forces a full
        calibration; EN rising waits for PD low.
-     - Logic bench (``make logic-test``); whole-circuit decks not built yet
-     - Logic bench: failures = 0
+     - Logic bench (``make logic-test``); whole-circuit decks review_search (PD at SAR
+       step 3, 10 us of sleep) and review_enable (EN rising during PD), ``make review``
+     - Logic bench: failures = 0. Decks at tt: READY stays low and the preset stays off
+       through the sleep; wake connects the preset and runs the whole calibration, with
+       READY 4.75 us (search case) and 4.65 us (enable case) after PD falls, and the gain
+       at code 3 is 2.28% high after it in both
    * - 8
      - PD cut the bias before the hold switch opened.
      - Serious

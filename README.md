@@ -93,8 +93,10 @@ and doc/notes.rst.
 prints its figures. `make test` runs everything that CI runs: the build, the logic bench,
 the edge-timing tests and `signoff run` on every configuration in signoff/, then prints
 signoff/pending. Block benches run one at a time with `make block-NAME CORNER=tt|ss|ff`
-(core, bias, dac, preset, pfd, cp, saff, hold, ctrl, sizing), and `make sizing` rewrites
-doc/sizing_table.rst from the gm/ID and delay sweeps.
+(core, replica, bias, dac, preset, pfd, cp, saff, hold, ctrl, sizing), `make sizing` rewrites
+doc/sizing_table.rst from the gm/ID and delay sweeps, and `make review` runs the two
+whole-circuit decks of the design review (power-down during the search, enable during
+power-down) once at typical.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and
 is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is
