@@ -90,16 +90,16 @@ First review
      - Serious
      - Every power-down action follows the synchronised PD in order.
      - Logic bench; wake bench prints vctrl_entry_step_mv
-     - Logic bench: failures = 0. Vctrl moves -0.0003 mV (ss) and -0.0007 mV (ff) from
-       before PD to the open hold switch, and -0.04 mV (ss) and -0.11 mV (ff) across the
-       whole 100 us sleep (wake bench, 85 C, waveforms of the f691859 run)
+     - Logic bench: failures = 0. Vctrl moves -0.002 mV (ss) and -0.003 mV (ff) from
+       before PD to the open hold switch, and -0.013 mV (ss) and -0.080 mV (ff) across the
+       whole 100 us sleep (wake bench, 85 C, CI run of 3e12f4f)
    * - 9
      - The logic stayed clocked in power-down (2.5 uA).
      - Minor
      - The logic gates its own clock in power-down.
      - pd_current row
-     - 14.0 uA at ff and 85 C against the 1 uA stretch row (wake bench, f691859 run); the
-       largest share is not found yet
+     - 14.0 uA at ff and 85 C against the 1 uA stretch row (wake bench, CI run of
+       3e12f4f); the largest share is not found yet
    * - 10
      - GAIN sampled asynchronously could load a code that was neither old nor new.
      - Minor
@@ -118,7 +118,8 @@ First review
      - Minor
      - Counted in the CI time.
      - CI time in the README
-     - 58 minutes of CI on 8 cores (README)
+     - 32 minutes of CI on 8 cores, of which the wake bench took 18 to 19 minutes a corner
+       alongside the others (CI run of 3e12f4f, README)
 
 Second review
 -------------

@@ -73,6 +73,13 @@ in every pair after wake, but the amplifier is off for the first pairs, and the 
 refused the repeated time point that ngspice writes at a breakpoint. Fix: a pair without an
 output edge counts as not settled, and equal time points are kept.
 
+**Junction areas widened the gain spread over corners.** Adding ad, as, pd and ps to the
+37 devices of the core that had none (edge buffers, threshold stages, drivers, clamp
+bias) moved the worst gain error from 2.50% to 2.35% at tt, 1.54% to 1.07% at ss and 3.55%
+to 4.19% at ff (whole circuit, CI runs of f691859 and 3e12f4f). At ff the current ratio
+In/Ic reads about 6% high at codes 2 to 5 and 4% low at code 1. Cause not found yet; the
+function row stays pending with these figures.
+
 Bias and digitally controlled currents
 ---------------------------------------
 
@@ -127,4 +134,5 @@ bench past its limit counts as a failure. Run here on the same commit, the spec 
 ended OPEN (every failing row pending) and the planted fault's run failed its loop row as
 it should. Fix: reltol 1e-4 for every bench. The amplify bench at tt then took 25 minutes
 alone, and each code's gain error moved by +0.05 to +0.09% against the 1e-5 run (2.57%
-against 2.50% at code 3).
+against 2.50% at code 3). The clean-clone CI run of commit 3e12f4f then took 32 minutes,
+with amplify at 27 to 28.5 minutes a corner.

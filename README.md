@@ -63,25 +63,32 @@ SAR, guided by a StrongARM time comparator, presets Vctrl before the pump takes 
 ## Results
 
 All figures come from the schematic (no block is drawn yet). They are from the CI run
-`signoff run signoff/tda.toml` of commit f691859 on 2026-12-20 (its spec/table.md), except
-the two wake figures, which were read from that run's wake waveforms by the corrected wake
-post script of the next commit. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and
-ff (1.98 V, 85 C); wake and power-down are at 85 C.
+`signoff run signoff/tda.toml` of commit 3e12f4f on 2026-12-21, on a clean clone (its
+spec/table.md and the benches' printed figures). The corners are tt (1.8 V, 27 C), ss
+(1.62 V, -40 C) and ff (1.98 V, 85 C); wake and power-down are at 85 C.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Gain error at setting 2.5 | at most 3% | 2.50% tt, 1.41% ss, 3.55% ff | schematic | missed at ff, pending (layout not drawn) |
-| Worst gain error over codes 0 to 7, typical | at most 3% | 2.50% | schematic, tt | met |
-| Worst gain error over codes 0 to 7, every corner | at most 3% | 2.50% tt, 1.54% ss, 3.55% ff | schematic | missed at ff, pending |
-| Deviation from the best-fit line, +-100 ps | at most 2% | 0.19% | schematic, tt | met |
-| Input-referred offset, sigma of 30 seeds | at most 6 ps | 7.58 ps | schematic, tt | missed, pending |
+| Gain error at setting 2.5 | at most 3% | 2.30% tt, 0.85% ss, 4.08% ff | schematic | missed at ff, pending (layout not drawn) |
+| Worst gain error over codes 0 to 7, typical | at most 3% | 2.35% (code 2) | schematic, tt | met |
+| Worst gain error over codes 0 to 7, every corner | at most 3% | 2.35% tt, 1.07% ss, 4.19% ff | schematic | missed at ff, pending |
+| Deviation from the best-fit line, +-100 ps | at most 2% | 0.17% | schematic, tt | met |
+| Input-referred offset, sigma of 30 seeds | at most 6 ps | 7.73 ps | schematic, tt | missed, pending |
 | Enable to READY | at most 10 us | 4.65 us | schematic, every corner | met |
-| Gain error in the first cycles after READY | at most 3% | 2.50% tt, 1.41% ss, 3.55% ff | schematic | missed at ff, pending |
-| Wake after 100 us of power-down | at most 2 us | 1.16 us ss; none at ff (gain settles at 3.2%) | schematic, 85 C | missed at ff, pending |
-| Replica loop, ratio of successive errors | 0 to 0.9 | 0.38 to 0.68 | schematic, every corner | met |
-| Active power | at most 1.5 mW | 1.21 mW | schematic, tt | met |
+| Gain error in the first cycles after READY | at most 3% | 2.30% tt, 0.85% ss, 4.08% ff | schematic | missed at ff, pending |
+| Wake after 100 us of power-down | at most 2 us | 1.16 us ss; none at ff (gain settles at 3.7%) | schematic, 85 C | missed at ff, pending |
+| Replica loop, ratio of successive errors | 0 to 0.9 | 0.30 to 0.70 | schematic, every corner | met |
+| Active power | at most 1.5 mW | 1.21 mW (idle, no input pairs: 1.21 mW) | schematic, tt | met |
 | Power-down current (stretch) | at most 1 uA | 14.0 uA | schematic, ff 85 C | missed, gates nothing |
 | Model agreement, model linearity, logic bench, flow | | not built | | pending |
+
+Gain error by code, in percent (amplify bench, same run):
+
+| Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.28 | 0.40 | 2.35 | 2.30 | 1.97 | 1.72 | 2.28 | 2.28 |
+| ss | 0.88 | 0.65 | 1.07 | 0.85 | 0.71 | 0.73 | 0.83 | 0.84 |
+| ff | 4.07 | -1.42 | 2.99 | 4.08 | 4.16 | 4.19 | 4.07 | 4.08 |
 
 The planted fault (UP and DN swapped at the charge pump, tests/faults/pump_swapped.patch)
 was caught by the loop row in the same run. Block-bench figures are in doc/design_review.rst
@@ -104,10 +111,10 @@ signed off. Rows and parts that are not met or not built yet are listed in signo
 with their reasons.
 
 Other tools come from the machine image: ngspice 45, Icarus Verilog 13 and the SKY130 kit
-under PDK_ROOT. CI installs make and gawk from Debian and numpy and pytest from PyPI.
+under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI.
 
-CI took 58 minutes on this machine's 8 cores (the run of commit f691859): 52 minutes of
-sign-off simulation, with the amplify bench (22 us of circuit time at three corners, about
-50 minutes each) and the wake bench (109 us at two corners) the longest, and 5.5 minutes
-for the planted fault. That is over the 30-minute aim, and a 2-core machine would need
-about three times as long.
+CI took 32 minutes (1933 s) on this machine's 8 cores, in the run of commit 3e12f4f: 28.5
+minutes of sign-off simulation, of which the amplify bench (22.4 us of circuit time at each
+of three corners, 27 to 28.5 minutes each with eight runs sharing the cores) is the longest,
+then 3.7 minutes for the planted fault. A 2-core machine would need about three times as
+long.
