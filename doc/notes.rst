@@ -74,8 +74,8 @@ refused the repeated time point that ngspice writes at a breakpoint. Fix: a pair
 output edge counts as not settled, and equal time points are kept.
 
 **Junction areas widened the gain spread over corners.** Adding ad, as, pd and ps to the
-37 devices of the core that had none (edge buffers, threshold stages, drivers, clamp
-bias) moved the worst gain error from 2.50% to 2.35% at tt, 1.54% to 1.07% at ss and 3.55%
+133 devices that had none (37 in the core: edge buffers, threshold stages, drivers and
+clamp bias; and every device of the bias, gain DAC and preset blocks) moved the worst gain error from 2.50% to 2.35% at tt, 1.54% to 1.07% at ss and 3.55%
 to 4.19% at ff (whole circuit, CI runs of f691859 and 3e12f4f). At ff the current ratio
 In/Ic reads about 6% high at codes 2 to 5 and 4% low at code 1. Cause not found yet; the
 function row stays pending with these figures.
