@@ -16,11 +16,16 @@ from tools.edges import EdgeError, crossings, deviation_pct, fit, intervals, rea
 NOMINAL = {code: 1 + (code if 1 <= code <= 5 else 3) / 2 for code in range(8)}
 
 
+def pair_windows(cycles):
+    """Time window around the input pair of each cycle, clear of the replica edges."""
+    return [(cycle * PERIOD + 10e-9, cycle * PERIOD + 60e-9) for cycle in cycles]
+
+
 def measure(waves, vdd, schedule):
     """Input and output intervals and codes of every pair, after checking that READY held."""
     half = vdd / 2
     pairs, _, _ = schedule
-    windows = [(cycle * PERIOD + 10e-9, cycle * PERIOD + 60e-9) for cycle, _, _ in pairs]
+    windows = pair_windows(cycle for cycle, _, _ in pairs)
     inputs = intervals(waves, "v(ina)", "v(inb)", windows, half)
     outputs = intervals(waves, "v(outa)", "v(outb)", windows, half)
 
@@ -94,7 +99,7 @@ def wake(waves, vdd):
     time = waves["time"]
     if time[-1] < pd_end:
         raise EdgeError(f"the waveform ends at {time[-1] * 1e6:.3f} us, inside power-down")
-    windows = [(cycle * PERIOD + 10e-9, cycle * PERIOD + 60e-9) for cycle, _ in pairs]
+    windows = pair_windows(cycle for cycle, _ in pairs)
     if time[-1] < windows[-1][1]:
         raise EdgeError(f"the waveform ends at {time[-1] * 1e6:.3f} us, before the last input pair")
 
@@ -150,7 +155,7 @@ def review(waves, vdd, schedule):
     pairs, (pd_start, pd_end), _ = schedule
     half = vdd / 2
     time = waves["time"]
-    windows = [(cycle * PERIOD + 10e-9, cycle * PERIOD + 60e-9) for cycle, _ in pairs]
+    windows = pair_windows(cycle for cycle, _ in pairs)
     if time[-1] < windows[-1][1]:
         raise EdgeError(f"the waveform ends at {time[-1] * 1e6:.3f} us, before the last input pair")
 

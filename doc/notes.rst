@@ -135,4 +135,4 @@ ended OPEN (every failing row pending) and the planted fault's run failed its lo
 it should. Fix: reltol 1e-4 for every bench. The amplify bench at tt then took 25 minutes
 alone, and each code's gain error moved by +0.05 to +0.09% against the 1e-5 run (2.57%
 against 2.50% at code 3). The clean-clone CI run of commit 3e12f4f then took 32 minutes,
-with amplify at 27 to 28.5 minutes a corner.
+with amplify at 26.5 to 28.5 minutes a corner.

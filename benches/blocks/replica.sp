@@ -10,6 +10,7 @@ XPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 IVC vdd vctrl_dc 10u
 XDC vctrl_dc vctrl_dc dcf 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 XDCF dcf vdd 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
+* VGAIN at code 3: three units of 5 uA
 IVG vdd vgain 15u
 XDG vgain vgain 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 CVG vgain 0 0.5p

@@ -115,6 +115,6 @@ under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and p
 
 CI took 32 minutes (1933 s) on this machine's 8 cores, in the run of commit 3e12f4f: 28.5
 minutes of sign-off simulation, of which the amplify bench (22.4 us of circuit time at each
-of three corners, 27 to 28.5 minutes each with eight runs sharing the cores) is the longest,
+of three corners, 26.5 to 28.5 minutes each with eight runs sharing the cores) is the longest,
 then 3.7 minutes for the planted fault. A 2-core machine would need about three times as
 long.
