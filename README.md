@@ -113,8 +113,9 @@ with their reasons.
 Other tools come from the machine image: ngspice 45, Icarus Verilog 13 and the SKY130 kit
 under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI.
 
-CI took 32 minutes (1933 s) on this machine's 8 cores, in the run of commit 3e12f4f: 28.5
-minutes of sign-off simulation, of which the amplify bench (22.4 us of circuit time at each
-of three corners, 26.5 to 28.5 minutes each with eight runs sharing the cores) is the longest,
-then 3.7 minutes for the planted fault. A 2-core machine would need about three times as
-long.
+CI took 32 minutes (1933 s) on this machine's 8 cores in the clean-clone run of commit
+3e12f4f, and 34 minutes (2039 s) in that of commit ba1adc4, with the same figures. Sign-off
+simulation took 28.5 and 31 minutes of that; the amplify bench (22.4 us of circuit time at
+each of three corners, 26.5 to 31 minutes each with eight runs sharing the cores) is the
+longest. The planted fault took 2.7 to 3.7 minutes. A 2-core machine would need about
+three times as long.
