@@ -1,6 +1,7 @@
 core transfer near zero input: dTout against dTin at codes 1, 3 and 5
 .include corner.spice
 .include ../../design/tda_core.spice
+.include ../../design/tda_halves.spice
 .param ncode=3 dlya=0 dlyb=0
 
 VDD vdd 0 {vdd}

@@ -1,6 +1,7 @@
 replica C against D at equal current, and the bias kicks of a replica firing against A and B firing
 .include corner.spice
 .include ../../design/tda_core.spice
+.include ../../design/tda_halves.spice
 
 VDD vdd 0 {vdd}
 

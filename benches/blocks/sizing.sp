@@ -1,6 +1,7 @@
 sizing: gm/ID of the starve unit and the half cell's delay against current
 .include corner.spice
 .include ../../design/tda_core.spice
+.include ../../design/tda_halves.spice
 .param unit=10u
 
 VDD vdd 0 {vdd}
