@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stimulus import (EDGE, PERIOD, amplify_schedule, linearity_schedule, review_enable_schedule,  # noqa: E402
+from stimulus import (CHANGE_CYCLES, CHANGE_PHASE, EDGE, PERIOD, amplify_schedule, linearity_schedule, review_enable_schedule,  # noqa: E402
                       review_search_schedule, wake_schedule)
 from tools.edges import EdgeError, crossings, deviation_pct, fit, intervals, read_wrdata  # noqa: E402
 
@@ -21,11 +21,18 @@ def pair_windows(cycles):
     return [(cycle * PERIOD + 10e-9, cycle * PERIOD + 60e-9) for cycle in cycles]
 
 
+def level_at(waves, name, moment):
+    return float(np.interp(moment, waves["time"], waves[name]))
+
+
 def measure(waves, vdd, schedule):
-    """Input and output intervals and codes of every pair, after checking that READY held."""
+    """Intervals of every input pair, after checking READY: high before the first pair and at every fitted pair.
+
+    Returns the fitted pairs' inputs, outputs, codes and windows, the first pairs after the
+    code changes as (code, input, output, READY high), and the enable-to-READY time in us."""
     half = vdd / 2
     pairs, _, _ = schedule
-    windows = pair_windows(cycle for cycle, _, _ in pairs)
+    windows = pair_windows(cycle for cycle, _, _, _ in pairs)
     inputs = intervals(waves, "v(ina)", "v(inb)", windows, half)
     outputs = intervals(waves, "v(outa)", "v(outb)", windows, half)
 
@@ -36,11 +43,17 @@ def measure(waves, vdd, schedule):
         raise EdgeError("EN or READY never rises")
     if ready[0] > windows[0][0]:
         raise EdgeError(f"READY rises at {ready[0] * 1e6:.3f} us, after the first input pair")
-    falls = crossings(time, waves["v(ready)"], half, rising=False)
-    if np.any(falls > ready[0]):
-        raise EdgeError(f"READY falls at {falls[falls > ready[0]][0] * 1e6:.3f} us")
-    codes = np.array([code for _, code, _ in pairs])
-    return inputs, outputs, codes, windows, (ready[0] - enable[0]) * 1e6
+
+    # READY is sampled at the input edges, 20 ns into the cycle, away from its own change
+    ready_high = np.array([level_at(waves, "v(ready)", start + 10e-9) > half for start, _ in windows])
+    first = np.array([is_first for _, _, _, is_first in pairs])
+    if not np.all(ready_high[~first]):
+        index = np.flatnonzero(~ready_high & ~first)[0]
+        raise EdgeError(f"READY is low at the fitted pair of cycle {pairs[index][0]}")
+    codes = np.array([code for _, code, _, _ in pairs])
+    first_pairs = [(int(codes[k]), inputs[k], outputs[k], bool(ready_high[k])) for k in np.flatnonzero(first)]
+    return (inputs[~first], outputs[~first], codes[~first], [w for w, f in zip(windows, first) if not f],
+            first_pairs, (ready[0] - enable[0]) * 1e6)
 
 
 def supply_current(waves, start, end):
@@ -50,22 +63,30 @@ def supply_current(waves, start, end):
     return -np.trapezoid(waves["i(vsupply)"][inside], time[inside]) / (end - start)
 
 
+CODE_CHANGE_LIMIT_PCT = 3
+
+
 def amplify(waves, vdd):
-    inputs, outputs, codes, windows, ready_us = measure(waves, vdd, amplify_schedule())
-    errors = {}
+    inputs, outputs, codes, windows, first_pairs, ready_us = measure(waves, vdd, amplify_schedule())
+    errors, lines = {}, {}
     for code in dict.fromkeys(codes):
         chosen = codes == code
-        slope, _ = fit(inputs[chosen], outputs[chosen])
+        slope, intercept = fit(inputs[chosen], outputs[chosen])
         errors[int(code)] = 100 * (slope / NOMINAL[int(code)] - 1)
+        lines[int(code)] = intercept
+
+    # first pair after each change, against the new code's own offset; it counts only with READY high
+    first_errors = [100 * ((output - lines[code]) / interval / NOMINAL[code] - 1) for code, interval, output, _ in first_pairs]
+    change_errors = [value for value, (_, _, _, high) in zip(first_errors, first_pairs) if high]
+    failures = sum(abs(value) > CODE_CHANGE_LIMIT_PCT for value in change_errors)
 
     # supply power over the first block, which amplifies every cycle, and over the two
     # whole cycles without input pairs after the first code change (3 to 0, both n = 3)
-    time = waves["time"]
     start, end = windows[0][0] - 10e-9, windows[7][0] - 10e-9 + PERIOD
     current = supply_current(waves, start, end)
     _, changes, _ = amplify_schedule()
-    idle_start = changes[1][0] + PERIOD / 2
-    idle_current = supply_current(waves, idle_start, idle_start + 2 * PERIOD)
+    idle_start = changes[1][0] + (1 - CHANGE_PHASE) * PERIOD
+    idle_current = supply_current(waves, idle_start, idle_start + CHANGE_CYCLES * PERIOD)
 
     result = {
         "ready_us": ready_us,
@@ -74,6 +95,10 @@ def amplify(waves, vdd):
         "worst_setting_error_pct": max(abs(value) for value in errors.values()),
         "power_mw": current * vdd * 1e3,
         "idle_power_mw": idle_current * vdd * 1e3,
+        "code_change_failures": float(failures),
+        "code_change_ready_low": float(sum(not high for _, _, _, high in first_pairs)),
+        "code_change_error_pct": max((abs(value) for value in change_errors), default=None),
+        "first_pair_error_pct": max(abs(value) for value in first_errors),
     }
     for code, value in errors.items():
         result[f"code{code}_error_pct"] = value
@@ -81,7 +106,7 @@ def amplify(waves, vdd):
 
 
 def linearity(waves, vdd):
-    inputs, outputs, codes, _, _ = measure(waves, vdd, linearity_schedule())
+    inputs, outputs, codes, _, _, _ = measure(waves, vdd, linearity_schedule())
     result = {}
     for code in dict.fromkeys(codes):
         chosen = codes == code

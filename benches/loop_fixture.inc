@@ -3,7 +3,9 @@
 vsupply vdd 0 {vdd}
 vclock clk_source 0 PULSE(0 {vdd} 0 100p 100p 99.9n 200n)
 rclock clk_source clk 200
-ibias vdd ibias 10u
+* IBIAS from its own supply, so that vsupply reads the macro's current alone
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
 
 xhigh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xlow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2

@@ -12,7 +12,9 @@ rgain1 gain1_source gain1 200
 rgain0 gain0_source gain0 200
 rina ina_source ina 200
 rinb inb_source inb 200
-ibias vdd ibias 10u
+* IBIAS from its own supply, so that vsupply reads the macro's current alone
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
 
 xdut clk ibias en pd gain2 gain1 gain0 ina inb outa outb ready vdd 0 tda_top
 

@@ -4,8 +4,9 @@
 // connect the preset at code 1000, find its code by a 4-step successive approximation
 // against the comparator, hand Vctrl over to the charge pump and raise ready after 16
 // tracking cycles. Power-down holds Vctrl and gates our own clock, and wake skips the
-// search while the calibration is still valid. Everything runs on the falling edge of
-// clk, away from the replica and input edges.
+// search while the calibration is still valid. A new gain code drops ready for one cycle
+// while the gain DAC settles. Everything runs on the falling edge of clk, away from the
+// replica and input edges.
 module tda_ctrl (
     input  logic       clk,
     input  logic       en,
@@ -29,6 +30,7 @@ module tda_ctrl (
     localparam int WAKE_SETTLE_CYCLES = 2;
     localparam int WAKE_TRACK_CYCLES = 4;
     localparam int SLEEP_LIMIT = 1024;
+    localparam int CODE_SETTLE_CYCLES = 1;
     localparam logic [3:0] FIRST_TRIAL = 4'b1000;
 
     typedef enum logic [2:0] {
@@ -46,6 +48,8 @@ module tda_ctrl (
     logic        ready_next;
     logic        connect_q, clear_q, track_q, discharge_q, sleep_q, launch_q, ready_q;
     logic [2:0]  gain_sample, n_q;
+    logic        code_change;
+    logic [1:0]  settle_count;
 
     logic        en_meta, en_sync, pd_meta, pd_sync;
     logic [10:0] sleep_count;
@@ -180,7 +184,8 @@ module tda_ctrl (
                 mode_next = IDLE;
         endcase
 
-        ready_next = (mode_next == TRACKING) && (ready_q || (mode == TRACKING && count == 0));
+        ready_next = (mode_next == TRACKING) && (ready_q || (mode == TRACKING && count == 0))
+                     && !code_change && settle_count == 0;
     end
 
     // State and registered outputs
@@ -214,14 +219,21 @@ module tda_ctrl (
         decode = (value >= 3'd1 && value <= 3'd5) ? value : 3'd3;
     endfunction
 
+    assign code_change = (gain == gain_sample) && (decode(gain_sample) != n_q);
+
     always_ff @(negedge gated_clk or negedge en)
         if (!en) begin
             gain_sample <= '0;
             n_q <= decode(3'd0);
+            settle_count <= '0;
         end else begin
             gain_sample <= gain;
             if (gain == gain_sample)
                 n_q <= decode(gain_sample);
+            if (code_change)
+                settle_count <= 2'(CODE_SETTLE_CYCLES - 1);
+            else if (settle_count != 0)
+                settle_count <= settle_count - 2'd1;
         end
 
     // Outputs

@@ -12,7 +12,9 @@
 vdd vdd 0 {vdd}
 
 * bias
-ibias vdd ibias 10u
+* IBIAS from its own supply
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
 xbias ibias sleep vbp vbn vdd 0 tda_bias
 
 * replica edges through kit buffers, FB fixed, REF moved by lead

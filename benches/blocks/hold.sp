@@ -14,7 +14,9 @@
 vdd vdd 0 {vdd}
 
 * bias
-ibias vdd ibias 10u
+* IBIAS from its own supply
+vbias_supply bias_supply 0 {vdd}
+ibias bias_supply ibias 10u
 xbias ibias sleep vbp vbn vdd 0 tda_bias
 
 * power-down order: hold switch opens, bias and pump cut one cycle later, and back

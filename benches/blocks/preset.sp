@@ -8,7 +8,9 @@
 .option gmin=1e-15
 
 VDD vdd 0 {vdd}
-IBIAS vdd ibias 10u
+* IBIAS from its own supply
+VBIAS_SUPPLY bias_supply 0 {vdd}
+IBIAS bias_supply ibias 10u
 
 * Code 8 until 2 us, code 0 until 3 us, then code 15. CONNECT rises and the
 * discharge switch opens at 1 us, and CONNECT falls again at 4 us.

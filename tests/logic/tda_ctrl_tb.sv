@@ -271,7 +271,11 @@ module tda_ctrl_tb;
             check(n == old_n, $sformatf("gain %0d: taken after one sample", code));
             after_fall(p + 2);
             check(n == expected_n(3'(code)), $sformatf("gain %0d: n = %0d, expected %0d", code, n, expected_n(3'(code))));
-            check(ready && track && !connect, $sformatf("gain %0d: calibration disturbed", code));
+            check(track && !connect, $sformatf("gain %0d: calibration disturbed", code));
+            check(ready == (n == old_n), $sformatf("gain %0d: ready %0b in the cycle the code changes n from %0d to %0d",
+                                                    code, ready, old_n, n));
+            after_fall(p + 3);
+            check(ready, $sformatf("gain %0d: ready not back one cycle after the change", code));
         end
 
         // Skewed code change 001 to 110 across a fall never shows the mixed code 101
