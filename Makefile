@@ -36,21 +36,34 @@ review: build
 
 .PHONY: main build stimulus-check test signoff-all clean review
 
-# corner header for block benches
-corner_process_tt := tt
-corner_vdd_tt := 1.8
-corner_temp_tt := 27
-corner_process_ss := ss
-corner_vdd_ss := 1.62
-corner_temp_ss := -40
-corner_process_ff := ff
-corner_vdd_ff := 1.98
-corner_temp_ff := 85
+# corner header for block benches: transistors, resistors and capacitors, supply, temperature
+# tt, ss and ff are the corners of signoff/tda.limits.toml; the others are the crossings
+# that the supply and temperature ranges allow
+corner_tt := tt nom 1.8 27
+corner_ss := ss high 1.62 -40
+corner_ff := ff low 1.98 85
+corner_ff_low_supply := ff low 1.62 85
+corner_ss_passives_low := ss low 1.62 -40
+corner_ff_passives_high := ff high 1.98 85
+CROSSINGS := ff_low_supply ss_passives_low ff_passives_high
+COMBINED := $(PDK_ROOT)/sky130A/libs.tech/combined
 
 $(BUILD)/corner/%.spice:
+	@test -n "$(corner_$*)" || { echo "no corner $*"; exit 1; }
 	@mkdir -p $(dir $@)
-	@printf '* corner %s\n.lib %s/sky130A/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n.param vdd=%s\n' \
-	  $* $(PDK_ROOT) $(corner_process_$*) $(corner_temp_$*) $(corner_vdd_$*) > $@
+	@set -- $(corner_$*); rescap=$$([ $$2 = nom ] && echo res_typical__cap_typical || echo res_$$2__cap_$$2); { \
+	  echo "* corner $*: transistors $$1, resistors and capacitors $$2, $$3 V, $$4 C"; \
+	  for name in MC_MM_SWITCH MC_PR_SWITCH; do echo ".param $$name=0"; done; \
+	  for name in corner_factor process_mc_factor mismatch_factor; do echo ".param $$name=1"; done; \
+	  echo ".include $(COMBINED)/continuous/parameters_fet_$$1.spice"; \
+	  echo ".include $(COMBINED)/continuous/parameters_res_$$2.spice"; \
+	  echo ".include $(COMBINED)/continuous/parameters_cap_$$2.spice"; \
+	  for part in global fet bjt diodes resistors capacitors; do echo ".include $(COMBINED)/continuous/models_$$part.spice"; done; \
+	  echo ".include $(COMBINED)/corners/$$1.spice"; \
+	  echo ".include $(COMBINED)/corners/$$1/specialized_cells.spice"; \
+	  echo ".include $(COMBINED)/rescap/$$rescap.spice"; \
+	  echo ".include $(COMBINED)/rescap/$${rescap}__lin.spice"; \
+	  echo ".temp $$4"; echo ".param vdd=$$3"; } > $@
 
 # block bench: make block-NAME [CORNER=ss]
 block-%: $(BUILD)/corner/$(CORNER).spice $(BUILD)/kit/dfxtp_1.spice $(BUILD)/kit/buf_2.spice
@@ -60,6 +73,20 @@ block-%: $(BUILD)/corner/$(CORNER).spice $(BUILD)/kit/dfxtp_1.spice $(BUILD)/kit
 	  status=$$?; grep -E '^[a-z_0-9]+ *= ' run.log; exit $$status
 
 .PHONY: block-%
+
+# crossings: each block's shortest bench at the crossings; make -j6 crossings, results in build/crossings
+CROSSING_BENCHES := replica bias dac preset pfd cp saff hold
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(bench)-$(corner)))
+
+crossings: $(CROSSING_RUNS)
+	@for run in $(CROSSING_RUNS); do echo "== $$run"; cat $(BUILD)/crossings/$$run.txt; done
+
+crossing-%:
+	@mkdir -p $(BUILD)/crossings
+	@set -- $(subst -, ,$*); $(MAKE) --no-print-directory block-$$1 CORNER=$$2 > $(BUILD)/crossings/crossing-$*.txt 2>&1; \
+	  echo "exit status $$?" >> $(BUILD)/crossings/crossing-$*.txt
+
+.PHONY: crossings crossing-%
 
 # one kit cell a file, for block benches
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -81,7 +108,7 @@ logic-test: rtl/tda_ctrl.sv tests/logic/tda_ctrl_tb.sv
 block-ctrl: $(BUILD)/tda_ctrl.vvp
 
 edges-test:
-	$(PYTHON) -m pytest -q tests/test_edges.py
+	$(PYTHON) -m pytest -q tests
 
 .PHONY: logic-test edges-test
 
@@ -93,3 +120,12 @@ sizing:
 	$(PYTHON) tools/sizing_table.py
 
 .PHONY: sizing
+
+# gain over mismatch at codes 1 and 5: the offset bench's 30 seeds at the corner with the
+# largest systematic gain error, recorded in doc/mismatch.rst
+MISMATCH_CORNER ?= ff
+gain-mismatch: build
+	signoff sim signoff/tda.toml offset --corner $(MISMATCH_CORNER) --samples 30 --at code=1,5 \
+	  --out $(BUILD)/gain-mismatch
+
+.PHONY: gain-mismatch

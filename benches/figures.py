@@ -9,8 +9,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from stimulus import (CHANGE_CYCLES, CHANGE_PHASE, EDGE, PERIOD, amplify_schedule, linearity_schedule, review_enable_schedule,  # noqa: E402
-                      review_search_schedule, wake_schedule)
+from stimulus import (CHANGE_CYCLES, CHANGE_PHASE, EDGE, PERIOD, amplify_schedule, linearity_schedule,  # noqa: E402
+                      offset_schedule, review_enable_schedule, review_search_schedule, wake_schedule)
 from tools.edges import EdgeError, crossings, deviation_pct, fit, intervals, read_wrdata  # noqa: E402
 
 NOMINAL = {code: 1 + (code if 1 <= code <= 5 else 3) / 2 for code in range(8)}
@@ -66,6 +66,14 @@ def supply_current(waves, start, end):
 CODE_CHANGE_LIMIT_PCT = 3
 
 
+def first_pair_errors(first_pairs, intercepts):
+    """Gain error of each first pair after a code change, taken against the new code's fitted
+    intercept; those with READY high, and how many of those miss the limit."""
+    errors = [100 * ((output - intercepts[code]) / interval / NOMINAL[code] - 1) for code, interval, output, _ in first_pairs]
+    counted = [value for value, (_, _, _, high) in zip(errors, first_pairs) if high]
+    return errors, counted, sum(abs(value) > CODE_CHANGE_LIMIT_PCT for value in counted)
+
+
 def amplify(waves, vdd):
     inputs, outputs, codes, windows, first_pairs, ready_us = measure(waves, vdd, amplify_schedule())
     errors, lines = {}, {}
@@ -75,10 +83,7 @@ def amplify(waves, vdd):
         errors[int(code)] = 100 * (slope / NOMINAL[int(code)] - 1)
         lines[int(code)] = intercept
 
-    # first pair after each change, against the new code's own offset; it counts only with READY high
-    first_errors = [100 * ((output - lines[code]) / interval / NOMINAL[code] - 1) for code, interval, output, _ in first_pairs]
-    change_errors = [value for value, (_, _, _, high) in zip(first_errors, first_pairs) if high]
-    failures = sum(abs(value) > CODE_CHANGE_LIMIT_PCT for value in change_errors)
+    first_errors, change_errors, failures = first_pair_errors(first_pairs, lines)
 
     # supply power over the first block, which amplifies every cycle, and over the two
     # whole cycles without input pairs after the first code change (3 to 0, both n = 3)
@@ -175,6 +180,23 @@ def wake(waves, vdd):
     }
 
 
+def offset(waves, vdd):
+    """Input-referred offset from the zero-input pairs, and the gain error from the others, at the fixture's code."""
+    pairs, _ = offset_schedule()
+    code = int(os.environ.get("SIGNOFF_CODE", "3"))
+    gain = NOMINAL[code]
+    windows = pair_windows(cycle for cycle, _ in pairs)
+    inputs = intervals(waves, "v(ina)", "v(inb)", windows, vdd / 2)
+    outputs = intervals(waves, "v(outa)", "v(outb)", windows, vdd / 2)
+    nominal = np.array([interval for _, interval in pairs]) * 1e12
+    zero = nominal == 0
+    slope, _ = fit(inputs[~zero], outputs[~zero])
+    return {
+        "offset_ps": float(np.mean(outputs[zero] - gain * inputs[zero]) / gain * 1e12),
+        "gain_error_pct": 100 * (slope / gain - 1),
+    }
+
+
 def review(waves, vdd, schedule):
     """Power-down before calibration: READY stays low asleep, wake runs the whole search."""
     pairs, (pd_start, pd_end), _ = schedule
@@ -209,7 +231,7 @@ def review(waves, vdd, schedule):
     }
 
 
-BENCHES = {"amplify": amplify, "linearity": linearity, "wake": wake,
+BENCHES = {"amplify": amplify, "linearity": linearity, "offset": offset, "wake": wake,
            "review_search": lambda waves, vdd: review(waves, vdd, review_search_schedule()),
            "review_enable": lambda waves, vdd: review(waves, vdd, review_enable_schedule())}
 
