@@ -74,6 +74,13 @@ block-%: $(BUILD)/corner/$(CORNER).spice $(BUILD)/kit/dfxtp_1.spice $(BUILD)/kit
 
 .PHONY: block-%
 
+# gain error split into its terms at one corner; WHOLE names a signoff run folder with amplify
+gain-terms:
+	$(MAKE) -j3 block-core block-terms block-kicks CORNER=$(CORNER)
+	$(PYTHON) tools/gain_terms.py $(CORNER) $(if $(WHOLE),--whole $(WHOLE))
+
+.PHONY: gain-terms
+
 # crossings: each block's shortest bench at the crossings; make -j6 crossings, results in build/crossings
 CROSSING_BENCHES := replica bias dac preset pfd cp saff hold
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing-$(bench)-$(corner)))
