@@ -8,9 +8,8 @@ ibias vdd ibias 10u
 xhigh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xlow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
-xbias ibias low vbp vbn vdd 0 tda_bias
-xreference 0 vdd 0 low vbp vref vdd 0 tda_gain_dac
-xgain 0 high high low vbp vgain vdd 0 tda_gain_dac
+xbias ibias low vbp vbn vleg vdd 0 tda_bias
+xgain 0 high high low vleg vgain vgain vref vref vdd 0 tda_gain_dac
 xpreset low low low low low low vbp vctrl vdd 0 tda_preset
 xloop ref fb low high low low vbn vctrl vdd 0 tda_loop
 xcomparator sfb sref srefb cmp cmpb vdd 0 tda_saff

@@ -1,5 +1,7 @@
 * tda_cp: current-steering charge pump, dummy-node servo, hold and discharge switches
-.subckt tda_cp UP UPB DN DNB TRACK DISCHARGE SLEEP VBN VCTRL VDD VSS
+* DUMMY and DUMMY_SENSE are joined one level up; the stability bench breaks the servo
+* loop between them.
+.subckt tda_cp UP UPB DN DNB TRACK DISCHARGE SLEEP VBN VCTRL DUMMY DUMMY_SENSE VDD VSS
 
 * local complements
 xpi1 awake SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -49,7 +51,7 @@ xnr4 mirror_bottom bias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 
 xna servo_a VCTRL VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ starve unit density at a quarter of its gate area
 xnas mirror awake servo_a VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnaz servo_a SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnb servo_b dummy VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnb servo_b DUMMY_SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xnbs servo_load awake servo_b VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnbz servo_b SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpl servo_load servo_load VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -67,18 +69,18 @@ xps mirror awake VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 
 
 * steering pairs, PMOS wells tied to the source node
 xpsu pump UPB source source sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpsd dummy UP source source sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpsd DUMMY UP source source sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnsu pump DN sink VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnsd dummy DNB sink VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnsd DUMMY DNB sink VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnsuc pump DNB pump VSS sky130_fd_pr__nfet_01v8 W=2.7 L=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ balances UP against DN charge at zero error
-xnsdc dummy DN dummy VSS sky130_fd_pr__nfet_01v8 W=2.7 L=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ equal load on DN and DNB
-xcd dummy VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF, dominant pole of the servo
+xnsdc DUMMY DN DUMMY VSS sky130_fd_pr__nfet_01v8 W=2.7 L=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ equal load on DN and DNB
+xcd DUMMY VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF, dominant pole of the servo
 xcp pump VSS sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 $ 100 fF, limits the pump swing behind the hold switch
 
 * pump parked on the dummy while holding, at VDD in sleep
 * Lifting the pump in sleep turns both hold devices off with negative drive, so only
 * junction leakage reaches VCTRL. The servo returns it to VCTRL before TRACK rises.
-xnp pump hold dummy VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnp pump hold DUMMY VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpp pump awake VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * hold switch

@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 
 * bias
 ibias vdd ibias 10u
-xbias ibias sleep vbp vbn vdd 0 tda_bias
+xbias ibias sleep vbp vbn vleg vdd 0 tda_bias
 
 * replica edges through kit buffers, FB fixed, REF moved by lead
 vref ref_source 0 pulse(0 {vdd} {tedge-lead} 50p 50p {period/2} {period})
@@ -35,7 +35,7 @@ xbsleep 0 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 vsupply_pfd vdd vdd_pfd 0
 vsupply_cp vdd vdd_cp 0
 xpfd ref fb clear up upb dn dnb vdd_pfd 0 tda_pfd
-xcp up upb dn dnb track discharge sleep vbn vctrl vdd_cp 0 tda_cp
+xcp up upb dn dnb track discharge sleep vbn vctrl dummy dummy vdd_cp 0 tda_cp
 
 * starve gates on VCTRL, 20 units with footers (about 2.2 pF)
 vstarve starve_drain 0 1.0

@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 
 * bias
 ibias vdd ibias 10u
-xbias ibias sleep vbp vbn vdd 0 tda_bias
+xbias ibias sleep vbp vbn vleg vdd 0 tda_bias
 
 * power-down order: hold switch opens, bias and pump cut one cycle later, and back
 vtrack track_source 0 pwl(0 {vdd} {t_open} {vdd} {t_open+0.1n} 0 {t_close} 0 {t_close+0.1n} {vdd})
@@ -34,7 +34,7 @@ xbdis 0 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
 * detector cleared, replica edges idle
 xpfd 0 0 clear up upb dn dnb vdd 0 tda_pfd
 vsupply_cp vdd vdd_cp 0
-xcp up upb dn dnb track discharge sleep vbn vctrl vdd_cp 0 tda_cp
+xcp up upb dn dnb track discharge sleep vbn vctrl dummy dummy vdd_cp 0 tda_cp
 
 * starve gates on VCTRL, 20 units with footers on ON (about 2.2 pF)
 vstarve starve_drain 0 1.0

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 
 * bias
 ibias vdd ibias 10u
-xbias ibias sleep vbp vbn vdd 0 tda_bias
+xbias ibias sleep vbp vbn vleg vdd 0 tda_bias
 
 * replica edges through kit buffers, FB fixed, REF moved by lead
 vref ref_source 0 pulse(0 {vdd} {tedge-lead} 50p 50p {period/2} {period})
@@ -32,7 +32,7 @@ xbsleep 0 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 
 * the charge pump is the load
 xpfd ref fb clear up upb dn dnb vdd 0 tda_pfd
-xcp up upb dn dnb track discharge sleep vbn vctrl vdd 0 tda_cp
+xcp up upb dn dnb track discharge sleep vbn vctrl dummy dummy vdd 0 tda_cp
 vctrl vctrl 0 0.8
 
 .control

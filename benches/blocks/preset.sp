@@ -39,7 +39,7 @@ XBDI dischargea 0 0 vdd vdd discharge sky130_fd_sc_hd__buf_2
 XBLO lowa 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 XBHI higha 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 
-XBIAS ibias low vbp vbn vdd 0 tda_bias
+XBIAS ibias low vbp vbn vleg vdd 0 tda_bias
 XPRESET p3 p2 p1 p0 connect low vbp vctrl vdd 0 tda_preset
 
 * loop capacitor and the discharge switch of the charge pump
