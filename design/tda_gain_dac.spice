@@ -67,14 +67,15 @@ XP4 FOLD LOADR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58
 XN4 FOLD FOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN5 DRIVE FOLD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Compensation, 1 pF and 10 kohm from SUM to the diode gate. The diode, not the
+* Compensation, 1 pF and 12 kohm from SUM to the diode gate. The diode, not the
 * amplifier, inverts in this loop: the capacitor splits the poles across the diode,
 * and the resistor, above 1/gm of the diode at every code, puts the zero in the
 * left half plane. A larger resistor helps code 1 and costs code 5, whose diode gm
-* is twice as high. Stability bench, schematic: 54.5 degrees at ff code 1, the
-* lowest over codes and corners; code change within 0.3% in 136 ns at ff (dac bench).
+* is twice as high. Stability bench, schematic: 59.6 degrees at ff code 1, the
+* lowest over codes and corners. A code change settles to 0.3% in 118 ns at tt and
+* up to 139 ns at ff, from 1 to 5 (dac bench).
 XCC SUM ZERO sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
-XRZ ZERO OUT VSS sky130_fd_pr__res_high_po W=0.35 L=9.2
+XRZ ZERO OUT VSS sky130_fd_pr__res_high_po W=0.35 L=11
 
 * bypass, 0.5 pF
 XCB OUT VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
