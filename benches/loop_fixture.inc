@@ -10,9 +10,8 @@ ibias bias_supply ibias 10u
 xhigh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xlow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
-xbias ibias low vbp vbn vdd 0 tda_bias
-xreference 0 vdd 0 low vbp vref vdd 0 tda_gain_dac
-xgain gain2 gain1 gain0 low vbp vgain vdd 0 tda_gain_dac
+xbias ibias low vbp vbn vleg vdd 0 tda_bias
+xgain gain2 gain1 gain0 low vleg vgain vgain vref vref vdd 0 tda_gain_dac
 
 * gain code pins through 200 ohm; a deck or --at code=N sets another code
 .param code=3

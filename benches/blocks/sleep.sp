@@ -15,7 +15,6 @@ sleep: supply current of each block in power-down, each block on its own supply
 * one supply a block, so that each current is read on its own
 vbias_block vdd_bias 0 {vdd}
 vgain_block vdd_gain 0 {vdd}
-vreference_block vdd_reference 0 {vdd}
 vpreset_block vdd_preset 0 {vdd}
 vloop_block vdd_loop 0 {vdd}
 vcomparator_block vdd_comparator 0 {vdd}
@@ -50,9 +49,9 @@ xp1 0 0 0 vdd_control vdd_control p1 sky130_fd_sc_hd__buf_2
 xp0 0 0 0 vdd_control vdd_control p0 sky130_fd_sc_hd__buf_2
 
 * the blocks as tda_top connects them
-xbias ibias sleep vbp vbn vdd_bias 0 tda_bias
-xgain n2 n1 n0 sleep vbp vgain vdd_gain 0 tda_gain_dac
-xreference 0 vdd_reference 0 sleep vbp vref vdd_reference 0 tda_gain_dac
+xbias ibias sleep vbp vbn vleg vdd_bias 0 tda_bias
+xgain n2 n1 n0 sleep vleg vgain vgain vref vref vdd_gain 0 tda_gain_dac
+cwire_vleg vleg 0 20f
 xpreset p3 p2 p1 p0 connect sleep vbp vctrl vdd_preset 0 tda_preset
 xloop ref fb clear track discharge sleep vbn vctrl vdd_loop 0 tda_loop
 xcomparator sfb sref srefb cmp cmpb vdd_comparator 0 tda_saff
@@ -70,12 +69,12 @@ xfb2 0 outb 0 0 vdd vdd qb2 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 tran 1n 3u
-foreach block bias gain reference preset loop comparator core control
+foreach block bias gain preset loop comparator core control
   meas tran current_$block avg i(v{$block}_block) from=1u to=3u
   let na = -current_$block*1e9
   echo "sleep_{$block}_na = $&na"
 end
-let total = -(current_bias + current_gain + current_reference + current_preset + current_loop + current_comparator + current_core + current_control)*1e6
+let total = -(current_bias + current_gain + current_preset + current_loop + current_comparator + current_core + current_control)*1e6
 echo "sleep_total_ua = $&total"
 .endc
 .end
