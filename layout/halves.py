@@ -1,0 +1,457 @@
+"""Draw tda_halves: the four half cells in common centroid, from Magic's device generators.
+
+python3 layout/halves.py [OUT.gds]   (default build/layout/tda_halves.gds)
+
+The devices come from design/tda_halves.spice; the placement is PLAN below and the
+channel tracks are TRACKS. Each half is split into a left and a right column, placed
+D C A B | B A C D, so that every half's devices in a row share one centroid.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "design", "tda_halves.spice")
+OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "tda_halves.gds")
+WORK = os.path.join(os.path.dirname(os.path.abspath(OUT)), "mag")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+
+# Rows from the top. "LEFT | RIGHT" names devices of tda_half; a device named on both
+# sides is split into two parallel devices of half the width. tap and ntap are
+# substrate and well tap rows. The rows on X sit next to the channel, to keep X short.
+PLAN = """
+ntap
+O1P |
+PR  |
+O2P |
+tap
+O1N |
+CL  |
+O2N |
+IO1 | IO2
+NO1 | NO2
+tap
+IP1 | IP2
+NP1 | NP2
+IS  | NS
+ID  | ND
+tap
+NC1 | NC3
+NC2 | NC4
+tap
+IC1 | IC3
+IC2 | IC4
+tap
+IF1 | IF3
+IF2 | IF4
+tap
+"""
+
+# Columns from the left: half and side; the right side mirrors the left.
+COLUMNS = ["dummy", "D.L", "C.L", "A.L", "B.L", "B.R", "A.R", "C.R", "D.R", "dummy"]
+
+# X nets: each CX sits above the trunk of its X, so the four X wires are copies.
+CAPS = ["XA", "XB", "XC", "XD"]
+
+# Metal3 trunks of a column, from its outer edge, by tda_half's net names. The bias
+# gates (ICG, NCG) sit between VSS and the quiet starve drains, away from every
+# switching net; the column ends are VSS and VDD.
+TRUNKS = ["VSS", "ICG", "NCG", "IS", "NS", "IF1", "IF2", "IF3", "IF4", "ID", "ND", "IT", "NT",
+          "ON", "VCLAMP", "ST", "SC", "BT", "BC", "PRE", "X", "Y1", "OUT", "VDD"]
+
+# Metal2 channel tracks below the columns, from the top. The bias tracks lie below
+# the quiet starve drains, away from every edge.
+HALF_NETS = ["IT", "NT", "ID", "ND", "IS", "NS"]
+TRACKS = (["VDD", "OA", "OB", "OC", "OD", "PREA", "PREB", "PREL", "TA", "CA", "TB", "CB", "TAB", "CAB",
+           "TL", "CL", "ON", "VCLAMP"]
+          + [f"{half}.{net}" for net in HALF_NETS for half in "ABCD"]
+          + ["VCTRL", "VGAIN", "VREF", "VSS"])
+# pairs of equal length: the shorter track is drawn as long as the longer
+EQUAL = []
+
+# Geometry in um
+TRUNK_PITCH = 0.7        # metal3 trunks: 0.4 wide, 0.3 apart
+TRUNK_WIDTH = 0.4
+TRACK_PITCH = 0.7        # metal2 channel tracks: 0.4 wide
+TRACK_WIDTH = 0.4
+STUB = 0.36              # metal2 stub height
+ROW_GAP = 0.6
+NWELL_GAP = 1.4          # NMOS rows to the nwell band
+COLUMN_GAP = 0.6
+TAP_HEIGHT = 0.53
+GRID = 0.005
+
+
+# -- device list -------------------------------------------------------------
+
+def parse_schematic(path):
+    """Return (half devices, instances) from the two subcircuits."""
+    subckts, name = {}, None
+    for line in open(path):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            subckts[name] = {"ports": words[2:], "lines": []}
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name:
+            subckts[name]["lines"].append(words)
+    devices = {}
+    for words in subckts["tda_half"]["lines"]:
+        if not words[0].upper().startswith("X"):
+            continue    # estimated wire loads
+        params = dict(w.split("=") for w in words if "=" in w)
+        nets = [w for w in words[1:] if "=" not in w]
+        model = nets.pop()
+        devices[words[0][1:]] = {"model": model, "nets": nets,
+                                 "w": float(params.get("W", params.get("w"))),
+                                 "l": float(params.get("L", params.get("l")))}
+    ports = subckts["tda_half"]["ports"]
+    halves = {}
+    for words in subckts["tda_halves"]["lines"]:
+        if words[0].upper().startswith("X") and words[-1] == "tda_half":
+            halves[words[0][1:]] = dict(zip(ports, words[1:-1]))
+    return devices, halves, subckts["tda_halves"]["ports"]
+
+
+def net_of(half, local, port_map):
+    return port_map[local] if local in port_map else f"{half}.{local}"
+
+
+# -- Magic --------------------------------------------------------------------
+
+def run_magic(script, name):
+    path = os.path.join(WORK, name)
+    with open(path, "w") as handle:
+        handle.write(script)
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, path],
+                            cwd=WORK, capture_output=True, text=True, timeout=600)
+    with open(path + ".log", "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    return result.stdout
+
+
+def generate(kinds):
+    """Make one cell per (model, w, l) and return its terminals in um."""
+    lines = ["load generated -force"]
+    for index, (model, w, l) in enumerate(kinds):
+        lines.append(f"box {index * 20}um 0 {index * 20}um 0")
+        if "cap_mim" in model:
+            lines.append(f"magic::gencell sky130::{model} g{index} w {w} l {l}")
+        else:
+            lines.append(f"magic::gencell sky130::{model} g{index} w {w} l {l} nf 1 guard 0 botc 0")
+    lines += ["save generated", "writeall force", "quit -noprompt"]
+    run_magic("\n".join(lines) + "\n", "generate.tcl")
+    uses = re.findall(r"use (\S+)\s+g(\d+)", open(os.path.join(WORK, "generated.mag")).read())
+    cells = {}
+    for cell, index in uses:
+        cells[kinds[int(index)]] = read_cell(cell)
+    return cells
+
+
+def read_cell(cell):
+    layers, layer, stamp = {}, None, "0"
+    for line in open(os.path.join(WORK, cell + ".mag")):
+        if line.startswith("<<"):
+            layer = line.strip("<> \n")
+        elif line.startswith("rect") and layer:
+            layers.setdefault(layer, []).append([int(v) * GRID for v in line.split()[1:5]])
+        elif line.startswith("timestamp"):
+            stamp = line.split()[1]
+    every = [r for name, rects in layers.items() if name != "checkpaint" for r in rects]
+    box = [min(r[0] for r in every), min(r[1] for r in every), max(r[2] for r in every), max(r[3] for r in every)]
+    info = {"cell": cell, "stamp": stamp, "layers": layers, "box": box}
+    if "mimcap" in layers:
+        plate = layers["mimcapcontact"][0]
+        info["top"] = plate
+        info["plate"] = bound(layers["metal3"])
+    else:
+        gate = bound(layers["nmos"] if "nmos" in layers else layers["pmos"])
+        contacts = sorted(layers["viali"], key=lambda r: r[0])
+        info["gate"] = gate
+        info["source"] = [r for r in contacts if r[2] <= gate[0]][0]
+        info["drain"] = [r for r in contacts if r[0] >= gate[2]][0]
+        info["gatecontact"] = [r for r in contacts if r[1] >= gate[3]][0]
+    return info
+
+
+def bound(rects):
+    return [min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects)]
+
+
+# -- drawing ------------------------------------------------------------------
+
+class Drawing:
+    def __init__(self):
+        self.paint, self.uses, self.labels = {}, [], []
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.paint.setdefault(layer, []).append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via1(self, x, y, across=False):
+        if across:
+            self.rect("metal1", x - 0.18, y - 0.13, x + 0.18, y + 0.13)
+        else:
+            self.rect("metal1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+        self.rect("metal2", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+        self.rect("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+
+    def via2(self, x, y):
+        self.rect("metal2", x - 0.19, y - 0.18, x + 0.19, y + 0.18)
+        self.rect("metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.rect("via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
+
+    def via3(self, x, y):
+        self.rect("metal3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.rect("metal4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.rect("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def label(self, name, layer, x1, y1, x2, y2):
+        self.labels.append((name, layer, x1, y1, x2, y2))
+
+    def write(self, path, name):
+        u = lambda v: str(int(round(v / GRID)))
+        out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+        order = ["nwell", "psubdiff", "nsubdiff", "locali", "metal1", "metal2", "metal3", "metal4",
+                 "psubdiffcont", "nsubdiffcont", "viali", "via1", "via2", "via3"]
+        for layer in order:
+            if layer in self.paint:
+                out.append(f"<< {layer} >>")
+                out += ["rect " + " ".join(u(v) for v in r) for r in self.paint[layer]]
+        for cell, instance, stamp, x, y, box in self.uses:
+            out += [f"use {cell}  {instance}", f"timestamp {stamp}",
+                    f"transform 1 0 {u(x)} 0 1 {u(y)}", "box " + " ".join(u(v) for v in box)]
+        out.append("<< labels >>")
+        for index, (text, layer, x1, y1, x2, y2) in enumerate(self.labels):
+            out.append(f"rlabel {layer} {u(x1)} {u(y1)} {u(x2)} {u(y2)} 0 {text}")
+            out.append(f"port {index + 1} nsew")
+        out.append("<< end >>")
+        with open(os.path.join(path, name + ".mag"), "w") as handle:
+            handle.write("\n".join(out) + "\n")
+
+
+def main():
+    if os.path.isdir(WORK):
+        for name in os.listdir(WORK):
+            os.remove(os.path.join(WORK, name))
+    os.makedirs(WORK, exist_ok=True)
+    devices, halves, ports = parse_schematic(SCHEMATIC)
+    half_of = {inst: inst[-1] for inst in halves}         # XA -> A
+    port_maps = {half_of[inst]: m for inst, m in halves.items()}
+    port_maps = {h: {k: v for k, v in m.items()} for h, m in port_maps.items()}
+
+    # rows of the plan
+    rows = []
+    for line in PLAN.strip().splitlines():
+        line = line.strip()
+        if line in ("tap", "ntap"):
+            rows.append({"tap": "VDD" if line == "ntap" else "VSS", "pmos": line == "ntap"})
+            continue
+        left, right = [side.split() for side in line.split("|")]
+        split = set(left) & set(right)
+        pmos = "pfet" in devices[(left + right)[0]]["model"]
+        rows.append({"left": left, "right": right, "split": split, "pmos": pmos})
+
+    # device kinds, one generated cell each
+    def kind(name, row):
+        dev = devices[name]
+        w = dev["w"] / 2 if name in row["split"] else dev["w"]
+        return (dev["model"], w, dev["l"])
+    kinds = sorted({kind(n, r) for r in rows if "left" in r for n in r["left"] + r["right"]})
+    cap = [d for d in devices.values() if "cap_mim" in d["model"]][0]
+    cap_kind = (cap["model"], cap["w"], cap["l"])
+    cells = generate(kinds + [cap_kind])
+    unplaced = set(devices) - {n for r in rows if "left" in r for n in r["left"] + r["right"]} - {
+        n for n, d in devices.items() if "cap_mim" in d["model"]}
+    if unplaced:
+        sys.exit(f"devices missing from PLAN: {' '.join(sorted(unplaced))}")
+
+    # what each column holds: (row index, device name, nets by terminal) per slot
+    columns = []
+    for slot in COLUMNS:
+        entries = []
+        for index, row in enumerate(rows):
+            if "tap" in row:
+                continue
+            names = row["left"] if slot.endswith(".L") or slot == "dummy" else row["right"]
+            if slot == "dummy":
+                names = (row["left"] + row["right"])[:1]
+            for position, name in enumerate(names):
+                dev = devices[name]
+                if slot == "dummy":
+                    rail = "VDD" if row["pmos"] else "VSS"
+                    nets = [rail] * 3
+                else:
+                    half = slot[0]
+                    nets = [net_of(half, n, port_maps[half]) for n in dev["nets"][:3]]
+                entries.append((index, position, name, kind(name, row), nets))
+        columns.append(entries)
+
+    # trunks: a fixed place for each of tda_half's nets, the right side mirrored
+    column_nets = []
+    for slot, col in zip(COLUMNS, columns):
+        order = ["VSS", "VDD"] if slot == "dummy" else [net_of(slot[0], n, port_maps[slot[0]]) for n in TRUNKS]
+        nets = {n for e in col for n in e[4]} | {"VSS", "VDD"}
+        if nets - set(order):
+            sys.exit(f"nets with no trunk in {slot}: {' '.join(sorted(nets - set(order)))}")
+        # a net already placed (C's NCG is VSS) leaves its place empty
+        column_nets.append([n if n in nets and n not in order[:i] else None for i, n in enumerate(order)])
+    max_width = max(cells[k]["box"][2] - cells[k]["box"][0] for k in kinds)
+    widths = [max(len(nets) * TRUNK_PITCH, max_width) + COLUMN_GAP for nets in column_nets]
+
+    drawing = Drawing()
+    x0s, x = [], 0.0
+    for width in widths:
+        x0s.append(x)
+        x += width
+    cell_width = x - COLUMN_GAP
+
+    def mirrored(column):
+        return COLUMNS[column].endswith(".R") or (COLUMNS[column] == "dummy" and column > 0)
+
+    def trunk_x(column, net):
+        index = column_nets[column].index(net)
+        if mirrored(column):
+            return x0s[column] + widths[column] - COLUMN_GAP - TRUNK_WIDTH / 2 - index * TRUNK_PITCH
+        return x0s[column] + TRUNK_WIDTH / 2 + index * TRUNK_PITCH
+
+    # rows from the top down; y is the top edge of the next row
+    reach = {}          # (column, net) -> [low y, high y] of its stubs
+    y = 0.0
+    previous_pmos = None
+    for index, row in enumerate(rows):
+        if previous_pmos is not None and row["pmos"] != previous_pmos:
+            y -= NWELL_GAP - ROW_GAP
+        if row["pmos"] and not previous_pmos:
+            nwell_top = y + 0.3
+        if previous_pmos and not row["pmos"]:
+            nwell_bottom = y + NWELL_GAP - ROW_GAP - 0.3
+        previous_pmos = row["pmos"]
+        if "tap" in row:
+            top = y
+            y -= TAP_HEIGHT
+            layer = "nsubdiff" if row["pmos"] else "psubdiff"
+            drawing.rect(layer, 0, y, cell_width, top)
+            drawing.rect(layer + "cont", 0.13, y + 0.18, cell_width - 0.13, y + 0.35)
+            drawing.rect("locali", 0.05, y + 0.18, cell_width - 0.05, y + 0.35)
+            drawing.rect("viali", 0.2, y + 0.18, cell_width - 0.2, y + 0.35)
+            drawing.rect("metal1", 0.1, y + 0.1, cell_width - 0.1, y + 0.43)
+            for column in range(len(COLUMNS)):
+                xt = trunk_x(column, row["tap"])
+                drawing.via1(xt, y + 0.265)
+                drawing.via2(xt, y + 0.265)
+                low, high = reach.setdefault((column, row["tap"]), [y + 0.265, y + 0.265])
+                reach[(column, row["tap"])] = [min(low, y + 0.265), max(high, y + 0.265)]
+            y -= ROW_GAP
+            continue
+        entries = [(c, e) for c, col in enumerate(columns) for e in col if e[0] == index]
+        height = max(cells[e[3]]["gatecontact"][3] + 0.2 - cells[e[3]]["gate"][1] + 0.15 for c, e in entries)
+        for column, (_, position, name, kind_, nets) in entries:
+            info = cells[kind_]
+            gate = info["gate"]
+            oy = y - height + 0.15 - gate[1]
+            slot = position * (max_width + COLUMN_GAP)
+            if mirrored(column):
+                slot = widths[column] - COLUMN_GAP - max_width - slot
+            ox = x0s[column] + slot + (max_width - (info["box"][2] - info["box"][0])) / 2 - info["box"][0]
+            drawing.uses.append((info["cell"], f"{COLUMNS[column].replace('.', '_')}_{name}_{len(drawing.uses)}",
+                                 info["stamp"], ox, oy, info["box"]))
+            drain, gatenet, source = nets
+            terminals = [
+                (source, (info["source"][0] + info["source"][2]) / 2 + ox, gate[1] + oy + 0.23, False),
+                (drain, (info["drain"][0] + info["drain"][2]) / 2 + ox, gate[3] + oy - 0.23, False),
+                (gatenet, (gate[0] + gate[2]) / 2 + ox, info["gatecontact"][1] + oy + 0.13, True),
+            ]
+            for net, xs, ys, across in terminals:
+                xt = trunk_x(column, net)
+                drawing.via1(xs, ys, across)
+                drawing.rect("metal2", min(xs, xt) - 0.19, ys - STUB / 2, max(xs, xt) + 0.19, ys + STUB / 2)
+                drawing.via2(xt, ys)
+                low, high = reach.setdefault((column, net), [ys, ys])
+                reach[(column, net)] = [min(low, ys), max(high, ys)]
+        y -= height + ROW_GAP
+    drawing.rect("nwell", -0.4, nwell_bottom, cell_width + 0.4, nwell_top)
+
+    # channel below the columns
+    nets_seen = {}
+    for (column, net) in reach:
+        nets_seen.setdefault(net, set()).add(column)
+    need = {n for n, cols in nets_seen.items() if len(cols) > 1 or n in ports}
+    missing = need - set(TRACKS)
+    if missing:
+        sys.exit(f"nets with no channel track: {' '.join(sorted(missing))}")
+    tracks = [t for t in TRACKS if t in need]
+    channel_top = y - 0.4
+    track_y = {t: channel_top - TRACK_WIDTH / 2 - i * TRACK_PITCH for i, t in enumerate(tracks)}
+    spans = {}
+    for (column, net), (low, high) in reach.items():
+        xt = trunk_x(column, net)
+        if net in track_y:
+            low = track_y[net]
+            drawing.via2(xt, low)
+            spans.setdefault(net, []).append(xt)
+        reach[(column, net)] = [low, high]
+    for first, second in EQUAL:
+        pair = [min(spans[first] + spans[second]), max(spans[first] + spans[second])]
+        spans[first] += pair
+        spans[second] += pair
+    for net, xs in spans.items():
+        y_ = track_y[net]
+        drawing.rect("metal2", min(xs) - 0.25, y_ - TRACK_WIDTH / 2, max(xs) + 0.25, y_ + TRACK_WIDTH / 2)
+        if net in ports:
+            drawing.label(net, "metal2", min(xs) - 0.25, y_ - TRACK_WIDTH / 2, min(xs) + 0.25, y_ + TRACK_WIDTH / 2)
+
+    # CX above the column of its X; VSS bar above the rows joins the plates
+    info = cells[cap_kind]
+    bar = (0.9, 1.3)
+    cap_y0 = 3.4
+    for column, slot in enumerate(COLUMNS):
+        reach[(column, "VSS")][1] = sum(bar) / 2
+        drawing.via2(trunk_x(column, "VSS"), sum(bar) / 2)
+    drawing.rect("metal2", 0, bar[0], cell_width, bar[1])
+    for column, slot in enumerate(COLUMNS):
+        x_net = [n for n in column_nets[column] if n in CAPS]
+        if not x_net:
+            continue
+        xr = trunk_x(column, x_net[0])
+        # metal3 keeps 1.34 um from the MIM of another net (capm.11): via3 below the plate
+        reach[(column, x_net[0])][1] = cap_y0 - 1.5
+        drawing.via3(xr, cap_y0 - 1.7)
+        top_centre = (info["top"][0] + info["top"][2]) / 2
+        ox = xr - top_centre
+        oy = cap_y0 - info["plate"][1]
+        drawing.uses.append((info["cell"], f"CX_{slot[0]}", info["stamp"], ox, oy, info["box"]))
+        drawing.rect("metal4", xr - 0.3, cap_y0 - 1.9, xr + 0.3, info["top"][1] + oy + 0.5)
+        # bottom plate down to the VSS bar, clear of the X riser
+        xv = ox + info["plate"][0] + 0.3
+        drawing.rect("metal3", xv - 0.2, sum(bar) / 2, xv + 0.2, cap_y0 + 0.5)
+        drawing.via2(xv, sum(bar) / 2)
+    for (column, net), (low, high) in reach.items():
+        xt = trunk_x(column, net)
+        drawing.rect("metal3", xt - TRUNK_WIDTH / 2, low - 0.2, xt + TRUNK_WIDTH / 2, high + 0.2)
+
+    drawing.write(WORK, "tda_halves")
+    os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
+    script = f"""load tda_halves
+select top cell
+drc euclidean on
+drc style drc(full)
+drc check
+drc catchup
+puts "drc_count = [drc count total]"
+foreach {{why boxes}} [drc listall why] {{ puts "drc: $why ([llength $boxes])" }}
+gds write {os.path.abspath(OUT)}
+quit -noprompt
+"""
+    log = run_magic(script, "write.tcl")
+    print("\n".join(l for l in log.splitlines() if l.startswith("drc")))
+    box = bound([r for rects in drawing.paint.values() for r in rects])
+    print(f"tda_halves: {box[2] - box[0]:.2f} x {box[3] - box[1]:.2f} um, {len(drawing.uses)} instances")
+
+
+if __name__ == "__main__":
+    main()
