@@ -48,8 +48,10 @@ IF2 | IF4
 tap
 """
 
-# Columns from the left: half and side; the right side mirrors the left.
-COLUMNS = ["dummy", "D.L", "C.L", "A.L", "B.L", "B.R", "A.R", "C.R", "D.R", "dummy"]
+# Two tiers of columns, half and side of PLAN: each half has one part in each tier,
+# and every half's two parts share one centroid (C A B D over D B A C).
+TIERS = [("top", ["dummy", "C.L", "A.L", "B.L", "D.L", "dummy"]),
+         ("bottom", ["dummy", "D.R", "B.R", "A.R", "C.R", "dummy"])]
 
 # X nets: each CX sits above the trunk of its X, so the four X wires are copies.
 CAPS = ["XA", "XB", "XC", "XD"]
@@ -270,30 +272,43 @@ def main():
     if unplaced:
         sys.exit(f"devices missing from PLAN: {' '.join(sorted(unplaced))}")
 
-    # what each column holds: (row index, device name, nets by terminal) per slot
-    columns = []
-    for slot in COLUMNS:
-        entries = []
-        for index, row in enumerate(rows):
-            if "tap" in row:
+    # tiers: the top one takes the left side of PLAN, the bottom one the right side in
+    # reverse order, so that the two tiers mirror about the channel between them
+    tiers = []
+    for name, slots in TIERS:
+        side = "left" if name == "top" else "right"
+        chosen = [r for r in rows if "tap" in r or r[side]]
+        if side == "right":
+            chosen = [r for r in reversed(chosen) if not (r.get("tap") == "VDD")]
+        kept = []
+        for r in chosen:
+            if "tap" in r and kept and "tap" in kept[-1]:
                 continue
-            names = row["left"] if slot.endswith(".L") or slot == "dummy" else row["right"]
-            if slot == "dummy":
-                names = (row["left"] + row["right"])[:1]
-            for position, name in enumerate(names):
-                dev = devices[name]
-                if slot == "dummy":
-                    rail = "VDD" if row["pmos"] else "VSS"
-                    nets = [rail] * 3
-                else:
-                    half = slot[0]
-                    nets = [net_of(half, n, port_maps[half]) for n in dev["nets"][:3]]
-                entries.append((index, position, name, kind(name, row), nets))
-        columns.append(entries)
+            kept.append(r)
+        tiers.append((name, slots, side, kept))
 
-    # trunks: a fixed place for each of tda_half's nets, the right side mirrored
+    # what each column holds: (row, device name, kind, nets by terminal)
+    columns, slots_all = [], []
+    for tier, slots, side, tier_rows in tiers:
+        for slot in slots:
+            entries = []
+            for row in tier_rows:
+                if "tap" in row:
+                    continue
+                names = (row["left"] + row["right"])[:1] if slot == "dummy" else row[side]
+                for position, name in enumerate(names):
+                    dev = devices[name]
+                    if slot == "dummy":
+                        nets = ["VDD" if row["pmos"] else "VSS"] * 3
+                    else:
+                        nets = [net_of(slot[0], n, port_maps[slot[0]]) for n in dev["nets"][:3]]
+                    entries.append((id(row), position, name, kind(name, row), nets))
+            columns.append(entries)
+            slots_all.append((tier, slot))
+
+    # trunks: a fixed place for each of tda_half's nets
     column_nets = []
-    for slot, col in zip(COLUMNS, columns):
+    for (tier, slot), col in zip(slots_all, columns):
         order = ["VSS", "VDD"] if slot == "dummy" else [net_of(slot[0], n, port_maps[slot[0]]) for n in TRUNKS]
         nets = {n for e in col for n in e[4]} | {"VSS", "VDD"}
         if nets - set(order):
@@ -301,100 +316,104 @@ def main():
         # a net already placed (C's NCG is VSS) leaves its place empty
         column_nets.append([n if n in nets and n not in order[:i] else None for i, n in enumerate(order)])
     max_width = max(cells[k]["box"][2] - cells[k]["box"][0] for k in kinds)
-    widths = [max(len(nets) * TRUNK_PITCH, max_width) + COLUMN_GAP for nets in column_nets]
-
-    drawing = Drawing()
-    x0s, x = [], 0.0
-    for width in widths:
-        x0s.append(x)
-        x += width
+    # the two tiers' trunks meet in the channel: they take alternate places
+    widths = [max(2 * len(nets) * TRUNK_PITCH, max_width) + COLUMN_GAP for nets in column_nets]
+    x0s = []
+    for tier, slots, side, tier_rows in tiers:
+        x = 0.0
+        for slot in slots:
+            x0s.append(x)
+            x += widths[len(x0s) - 1]
     cell_width = x - COLUMN_GAP
-
-    def mirrored(column):
-        return COLUMNS[column].endswith(".R") or (COLUMNS[column] == "dummy" and column > 0)
+    drawing = Drawing()
 
     def trunk_x(column, net):
-        index = column_nets[column].index(net)
-        if mirrored(column):
-            return x0s[column] + widths[column] - COLUMN_GAP - TRUNK_WIDTH / 2 - index * TRUNK_PITCH
-        return x0s[column] + TRUNK_WIDTH / 2 + index * TRUNK_PITCH
+        place = 2 * column_nets[column].index(net) + (slots_all[column][0] == "bottom")
+        return x0s[column] + TRUNK_WIDTH / 2 + place * TRUNK_PITCH
 
-    # rows from the top down; y is the top edge of the next row
-    reach = {}          # (column, net) -> [low y, high y] of its stubs
-    y = 0.0
-    previous_pmos = None
-    for index, row in enumerate(rows):
-        if previous_pmos is not None and row["pmos"] != previous_pmos:
-            y -= NWELL_GAP - ROW_GAP
-        if row["pmos"] and not previous_pmos:
-            nwell_top = y + 0.3
-        if previous_pmos and not row["pmos"]:
-            nwell_bottom = y + NWELL_GAP - ROW_GAP - 0.3
-        previous_pmos = row["pmos"]
-        if "tap" in row:
-            top = y
-            y -= TAP_HEIGHT
-            layer = "nsubdiff" if row["pmos"] else "psubdiff"
-            drawing.rect(layer, 0, y, cell_width, top)
-            drawing.rect(layer + "cont", 0.13, y + 0.18, cell_width - 0.13, y + 0.35)
-            drawing.rect("locali", 0.05, y + 0.18, cell_width - 0.05, y + 0.35)
-            drawing.rect("viali", 0.2, y + 0.18, cell_width - 0.2, y + 0.35)
-            drawing.rect("metal1", 0.1, y + 0.1, cell_width - 0.1, y + 0.43)
-            for column in range(len(COLUMNS)):
-                xt = trunk_x(column, row["tap"])
-                drawing.via1(xt, y + 0.265)
-                drawing.via2(xt, y + 0.265)
-                low, high = reach.setdefault((column, row["tap"]), [y + 0.265, y + 0.265])
-                reach[(column, row["tap"])] = [min(low, y + 0.265), max(high, y + 0.265)]
-            y -= ROW_GAP
-            continue
-        entries = [(c, e) for c, col in enumerate(columns) for e in col if e[0] == index]
-        height = max(cells[e[3]]["gatecontact"][3] + 0.2 - cells[e[3]]["gate"][1] + 0.15 for c, e in entries)
-        for column, (_, position, name, kind_, nets) in entries:
-            info = cells[kind_]
-            gate = info["gate"]
-            oy = y - height + 0.15 - gate[1]
-            slot = position * (max_width + COLUMN_GAP)
-            if mirrored(column):
-                slot = widths[column] - COLUMN_GAP - max_width - slot
-            ox = x0s[column] + slot + (max_width - (info["box"][2] - info["box"][0])) / 2 - info["box"][0]
-            drawing.uses.append((info["cell"], f"{COLUMNS[column].replace('.', '_')}_{name}_{len(drawing.uses)}",
-                                 info["stamp"], ox, oy, info["box"]))
-            drain, gatenet, source = nets
-            terminals = [
-                (source, (info["source"][0] + info["source"][2]) / 2 + ox, gate[1] + oy + 0.23, False),
-                (drain, (info["drain"][0] + info["drain"][2]) / 2 + ox, gate[3] + oy - 0.23, False),
-                (gatenet, (gate[0] + gate[2]) / 2 + ox, info["gatecontact"][1] + oy + 0.13, True),
-            ]
-            for net, xs, ys, across in terminals:
-                xt = trunk_x(column, net)
-                drawing.via1(xs, ys, across)
-                drawing.rect("metal2", min(xs, xt) - 0.19, ys - STUB / 2, max(xs, xt) + 0.19, ys + STUB / 2)
-                drawing.via2(xt, ys)
-                low, high = reach.setdefault((column, net), [ys, ys])
-                reach[(column, net)] = [min(low, ys), max(high, ys)]
-        y -= height + ROW_GAP
-    drawing.rect("nwell", -0.4, nwell_bottom, cell_width + 0.4, nwell_top)
+    def draw_tier(tier, tier_rows, y):
+        """Draw one tier from its top edge y down; return its bottom edge."""
+        members = [c for c, (t, _) in enumerate(slots_all) if t == tier]
+        previous_pmos = None
+        for row in tier_rows:
+            if previous_pmos is not None and row["pmos"] != previous_pmos:
+                y -= NWELL_GAP - ROW_GAP
+            if row["pmos"] and not previous_pmos:
+                nwell[1] = y + 0.3
+            if previous_pmos and not row["pmos"]:
+                nwell[0] = y + NWELL_GAP - ROW_GAP - 0.3
+            previous_pmos = row["pmos"]
+            if "tap" in row:
+                top = y
+                y -= TAP_HEIGHT
+                layer = "nsubdiff" if row["pmos"] else "psubdiff"
+                drawing.rect(layer, 0, y, cell_width, top)
+                drawing.rect(layer + "cont", 0.13, y + 0.18, cell_width - 0.13, y + 0.35)
+                drawing.rect("locali", 0.05, y + 0.18, cell_width - 0.05, y + 0.35)
+                drawing.rect("viali", 0.2, y + 0.18, cell_width - 0.2, y + 0.35)
+                drawing.rect("metal1", 0.1, y + 0.1, cell_width - 0.1, y + 0.43)
+                for column in members:
+                    xt = trunk_x(column, row["tap"])
+                    drawing.via1(xt, y + 0.265)
+                    drawing.via2(xt, y + 0.265)
+                    extend(column, row["tap"], y + 0.265)
+                y -= ROW_GAP
+                continue
+            entries = [(c, e) for c in members for e in columns[c] if e[0] == id(row)]
+            height = max(cells[e[3]]["gatecontact"][3] + 0.2 - cells[e[3]]["gate"][1] + 0.15 for c, e in entries)
+            for column, (_, position, name, kind_, nets) in entries:
+                info = cells[kind_]
+                gate = info["gate"]
+                oy = y - height + 0.15 - gate[1]
+                slot = position * (max_width + COLUMN_GAP)
+                ox = x0s[column] + slot + (max_width - (info["box"][2] - info["box"][0])) / 2 - info["box"][0]
+                label = slots_all[column][1].replace(".", "_")
+                drawing.uses.append((info["cell"], f"{label}_{name}_{len(drawing.uses)}", info["stamp"], ox, oy, info["box"]))
+                drain, gatenet, source = nets
+                terminals = [
+                    (source, (info["source"][0] + info["source"][2]) / 2 + ox, gate[1] + oy + 0.23, False),
+                    (drain, (info["drain"][0] + info["drain"][2]) / 2 + ox, gate[3] + oy - 0.23, False),
+                    (gatenet, (gate[0] + gate[2]) / 2 + ox, info["gatecontact"][1] + oy + 0.13, True),
+                ]
+                for net, xs, ys, across in terminals:
+                    xt = trunk_x(column, net)
+                    drawing.via1(xs, ys, across)
+                    drawing.rect("metal2", min(xs, xt) - 0.19, ys - STUB / 2, max(xs, xt) + 0.19, ys + STUB / 2)
+                    drawing.via2(xt, ys)
+                    extend(column, net, ys)
+            y -= height + ROW_GAP
+        return y + ROW_GAP
+
+    reach = {}          # (column, net) -> [low y, high y] of its trunk
+
+    def extend(column, net, y_):
+        low, high = reach.setdefault((column, net), [y_, y_])
+        reach[(column, net)] = [min(low, y_), max(high, y_)]
+
+    nwell = [0.0, 0.0]
+    top_bottom = draw_tier("top", tiers[0][3], 0.0)
+    drawing.rect("nwell", -0.4, nwell[0], cell_width + 0.4, nwell[1])
 
     # channel below the columns
     nets_seen = {}
-    for (column, net) in reach:
-        nets_seen.setdefault(net, set()).add(column)
+    for column, col in enumerate(columns):
+        for net in {n for e in col for n in e[4]} | {"VSS"}:
+            nets_seen.setdefault(net, set()).add(column)
     need = {n for n, cols in nets_seen.items() if len(cols) > 1 or n in ports}
     missing = need - set(TRACKS)
     if missing:
         sys.exit(f"nets with no channel track: {' '.join(sorted(missing))}")
     tracks = [t for t in TRACKS if t in need]
-    channel_top = y - 0.4
+    channel_top = top_bottom - 0.6
     track_y = {t: channel_top - TRACK_WIDTH / 2 - i * TRACK_PITCH for i, t in enumerate(tracks)}
+    draw_tier("bottom", tiers[1][3], channel_top - len(tracks) * TRACK_PITCH - 0.4)
     spans = {}
-    for (column, net), (low, high) in reach.items():
-        xt = trunk_x(column, net)
+    for (column, net) in list(reach):
         if net in track_y:
-            low = track_y[net]
-            drawing.via2(xt, low)
+            xt = trunk_x(column, net)
+            extend(column, net, track_y[net])
+            drawing.via2(xt, track_y[net])
             spans.setdefault(net, []).append(xt)
-        reach[(column, net)] = [low, high]
     for first, second in EQUAL:
         pair = [min(spans[first] + spans[second]), max(spans[first] + spans[second])]
         spans[first] += pair
@@ -409,11 +428,13 @@ def main():
     info = cells[cap_kind]
     bar = (0.9, 1.3)
     cap_y0 = 3.4
-    for column, slot in enumerate(COLUMNS):
+    for column, (tier, slot) in enumerate(slots_all):
+        if tier != "top":
+            continue
         reach[(column, "VSS")][1] = sum(bar) / 2
         drawing.via2(trunk_x(column, "VSS"), sum(bar) / 2)
     drawing.rect("metal2", 0, bar[0], cell_width, bar[1])
-    for column, slot in enumerate(COLUMNS):
+    for column, (tier, slot) in enumerate(slots_all):
         x_net = [n for n in column_nets[column] if n in CAPS]
         if not x_net:
             continue
