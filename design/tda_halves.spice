@@ -53,7 +53,6 @@ XCL VDD VCLAMP X VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 p
 * scales the offset from starve mismatch; a smaller one lets X of the leading half
 * fall into the outer devices' triode region before the stop at code 5.
 XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-CWX X VSS 3f
 
 * output threshold stage: long NMOS for matching, short PMOS to keep the threshold
 * above the clamp at the slow corner
@@ -71,8 +70,4 @@ XB XB OB VCTRL VGAIN TB CB TAB CAB PREB ON VCLAMP VDD VSS tda_half
 XC XC OC VCTRL VSS TL CL VSS VDD PREL ON VCLAMP VDD VSS tda_half
 * replica D: digitally controlled path alone, at two units
 XD XD OD VSS VREF TL CL VSS VDD PREL ON VCLAMP VDD VSS tda_half
-
-* wiring of X_C and X_D, routed as a matched pair
-CWXC XC VSS 2f
-CWXD XD VSS 2f
 .ends tda_halves

@@ -29,19 +29,19 @@ tap
 O1N |
 CL  |
 O2N |
-IO1 | IO2
-NO1 | NO2
 tap
+IO1 | ID
+NO1 | ND
+IO2 | IS
+NO2 | NS
 IP1 | IP2
 NP1 | NP2
-IS  | NS
-ID  | ND
 tap
-NC1 | NC3
-NC2 | NC4
+IC1 | NC3
+NC1 | IC3
 tap
-IC1 | IC3
-IC2 | IC4
+IC2 | NC4
+NC2 | IC4
 tap
 IF1 | IF3
 IF2 | IF4
@@ -50,27 +50,43 @@ tap
 
 # Two tiers of columns, half and side of PLAN: each half has one part in each tier,
 # and every half's two parts share one centroid (C A B D over D B A C).
-TIERS = [("top", ["dummy", "C.L", "A.L", "B.L", "D.L", "dummy"]),
-         ("bottom", ["dummy", "D.R", "B.R", "A.R", "C.R", "dummy"])]
+# A star marks a mirrored column, so that the cell is its own mirror image with A and
+# B, and C and D, exchanged.
+TIERS = [("top", ["dummy", "C.L", "A.L", "B.L*", "D.L*", "dummy*"]),
+         ("bottom", ["dummy", "D.R", "B.R", "A.R*", "C.R*", "dummy*"])]
 
 # X nets: each CX sits above the trunk of its X, so the four X wires are copies.
 CAPS = ["XA", "XB", "XC", "XD"]
 
-# Metal3 trunks of a column, from its outer edge, by tda_half's net names. The bias
-# gates (ICG, NCG) sit between VSS and the quiet starve drains, away from every
-# switching net; the column ends are VSS and VDD.
-TRUNKS = ["VSS", "ICG", "NCG", "IS", "NS", "IF1", "IF2", "IF3", "IF4", "ID", "ND", "IT", "NT",
-          "ON", "VCLAMP", "ST", "SC", "BT", "BC", "PRE", "X", "Y1", "OUT", "VDD"]
+# Metal3 trunks of a column from its left edge, by tda_half's net names: X and the
+# nodes of the two paths first, over the devices; the bias gates (ICG, NCG) between
+# VSS and VDD, away from every switching net.
+TRUNKS = ["X", "IT", "NT", "IS", "NS", "ID", "ND", "IF1", "IF2", "IF3", "IF4", "Y1", "OUT", "PRE",
+          "VCLAMP", "ST", "SC", "BT", "BC", "ON", "VSS", "ICG", "NCG", "VDD"]
+# the current-starved path and the digital path: trunks drawn to the same length
+EQUAL_TRUNKS = [("IS", "NS"), ("IT", "NT"), ("ID", "ND")]
 
-# Metal2 channel tracks below the columns, from the top. The bias tracks lie below
-# the quiet starve drains, away from every edge.
-HALF_NETS = ["IT", "NT", "ID", "ND", "IS", "NS"]
-TRACKS = (["VDD", "OA", "OB", "OC", "OD", "PREA", "PREB", "PREL", "TA", "CA", "TB", "CB", "TAB", "CAB",
-           "TL", "CL", "ON", "VCLAMP"]
-          + [f"{half}.{net}" for net in HALF_NETS for half in "ABCD"]
-          + ["VCTRL", "VGAIN", "VREF", "VSS"])
+# Metal2 channel tracks between the tiers, from the top. Each pair that must match
+# (A with B, C's current-starved path with D's digital path) lies side by side
+# between quiet nets; the bias tracks lie below the quiet starve drains.
+SHIELD = "|"      # a VSS shield track
+TRACKS = ["VDD", "OA", "OB", "OC", "OD", "PREA", "PREB", "PREL", "TA", "CA", "TB", "CB", "TAB", "CAB",
+          "TL", "CL", "ON", "|", "A.IT", "B.IT", "|", "C.IT", "D.NT", "|", "A.NT", "B.NT", "|", "C.NT", "D.IT",
+          "|", "A.IS", "B.IS", "|", "C.IS", "D.NS", "|", "A.NS", "B.NS", "|", "C.NS", "D.IS", "|",
+          "VCLAMP", "VCTRL", "VGAIN", "VREF", "VSS"]
+# D is drawn with its two paths exchanged, so that its digital path is the mirror
+# image of C's current-starved path
+SWAPPED = ["D"]
+PATHS = {"I": "N", "N": "I"}
+
+
+def swap(name):
+    """IC1 <-> NC1, IS <-> NS, ICG <-> NCG; the footers IF stay."""
+    return PATHS[name[0]] + name[1:] if name[0] in PATHS and name[1] != "F" else name
+
+
 # pairs of equal length: the shorter track is drawn as long as the longer
-EQUAL = []
+EQUAL = [("C.IT", "D.NT"), ("C.IS", "D.NS")]
 
 # Geometry in um
 TRUNK_PITCH = 0.7        # metal3 trunks: 0.4 wide, 0.3 apart
@@ -224,9 +240,9 @@ class Drawing:
             if layer in self.paint:
                 out.append(f"<< {layer} >>")
                 out += ["rect " + " ".join(u(v) for v in r) for r in self.paint[layer]]
-        for cell, instance, stamp, x, y, box in self.uses:
+        for cell, instance, stamp, x, y, box, *flip in self.uses:
             out += [f"use {cell}  {instance}", f"timestamp {stamp}",
-                    f"transform 1 0 {u(x)} 0 1 {u(y)}", "box " + " ".join(u(v) for v in box)]
+                    f"transform {-1 if flip else 1} 0 {u(x)} 0 1 {u(y)}", "box " + " ".join(u(v) for v in box)]
         out.append("<< labels >>")
         for index, (text, layer, x1, y1, x2, y2) in enumerate(self.labels):
             out.append(f"rlabel {layer} {u(x1)} {u(y1)} {u(x2)} {u(y2)} 0 {text}")
@@ -295,10 +311,12 @@ def main():
             for row in tier_rows:
                 if "tap" in row:
                     continue
-                names = (row["left"] + row["right"])[:1] if slot == "dummy" else row[side]
+                names = (row["left"] + row["right"])[:1] if slot.startswith("dummy") else row[side]
+                if slot[0] in SWAPPED:
+                    names = [swap(n) for n in names]
                 for position, name in enumerate(names):
                     dev = devices[name]
-                    if slot == "dummy":
+                    if slot.startswith("dummy"):
                         nets = ["VDD" if row["pmos"] else "VSS"] * 3
                     else:
                         nets = [net_of(slot[0], n, port_maps[slot[0]]) for n in dev["nets"][:3]]
@@ -309,7 +327,8 @@ def main():
     # trunks: a fixed place for each of tda_half's nets
     column_nets = []
     for (tier, slot), col in zip(slots_all, columns):
-        order = ["VSS", "VDD"] if slot == "dummy" else [net_of(slot[0], n, port_maps[slot[0]]) for n in TRUNKS]
+        local = [swap(n) for n in TRUNKS] if slot[0] in SWAPPED else TRUNKS
+        order = ["VSS", "VDD"] if slot.startswith("dummy") else [net_of(slot[0], n, port_maps[slot[0]]) for n in local]
         nets = {n for e in col for n in e[4]} | {"VSS", "VDD"}
         if nets - set(order):
             sys.exit(f"nets with no trunk in {slot}: {' '.join(sorted(nets - set(order)))}")
@@ -327,8 +346,13 @@ def main():
     cell_width = x - COLUMN_GAP
     drawing = Drawing()
 
+    def mirrored(column):
+        return slots_all[column][1].endswith("*")
+
     def trunk_x(column, net):
         place = 2 * column_nets[column].index(net) + (slots_all[column][0] == "bottom")
+        if mirrored(column):
+            return x0s[column] + widths[column] - COLUMN_GAP - TRUNK_WIDTH / 2 - place * TRUNK_PITCH
         return x0s[column] + TRUNK_WIDTH / 2 + place * TRUNK_PITCH
 
     def draw_tier(tier, tier_rows, y):
@@ -366,13 +390,19 @@ def main():
                 gate = info["gate"]
                 oy = y - height + 0.15 - gate[1]
                 slot = position * (max_width + COLUMN_GAP)
+                if mirrored(column):
+                    slot = widths[column] - COLUMN_GAP - max_width - slot
                 ox = x0s[column] + slot + (max_width - (info["box"][2] - info["box"][0])) / 2 - info["box"][0]
-                label = slots_all[column][1].replace(".", "_")
+                label = slots_all[column][1].replace(".", "_").replace("*", "")
                 drawing.uses.append((info["cell"], f"{label}_{name}_{len(drawing.uses)}", info["stamp"], ox, oy, info["box"]))
                 drain, gatenet, source = nets
+                left = (info["source"][0] + info["source"][2]) / 2 + ox
+                right = (info["drain"][0] + info["drain"][2]) / 2 + ox
+                if mirrored(column):
+                    left, right = right, left
                 terminals = [
-                    (source, (info["source"][0] + info["source"][2]) / 2 + ox, gate[1] + oy + 0.23, False),
-                    (drain, (info["drain"][0] + info["drain"][2]) / 2 + ox, gate[3] + oy - 0.23, False),
+                    (source, left, gate[1] + oy + 0.23, False),
+                    (drain, right, gate[3] + oy - 0.23, False),
                     (gatenet, (gate[0] + gate[2]) / 2 + ox, info["gatecontact"][1] + oy + 0.13, True),
                 ]
                 for net, xs, ys, across in terminals:
@@ -403,7 +433,8 @@ def main():
     missing = need - set(TRACKS)
     if missing:
         sys.exit(f"nets with no channel track: {' '.join(sorted(missing))}")
-    tracks = [t for t in TRACKS if t in need]
+    tracks = [t for t in TRACKS if t in need or t == SHIELD]
+    tracks = [t if t != SHIELD else f"{SHIELD}{i}" for i, t in enumerate(tracks)]
     channel_top = top_bottom - 0.6
     track_y = {t: channel_top - TRACK_WIDTH / 2 - i * TRACK_PITCH for i, t in enumerate(tracks)}
     draw_tier("bottom", tiers[1][3], channel_top - len(tracks) * TRACK_PITCH - 0.4)
@@ -414,10 +445,25 @@ def main():
             extend(column, net, track_y[net])
             drawing.via2(xt, track_y[net])
             spans.setdefault(net, []).append(xt)
+    for column, nets in enumerate(column_nets):
+        for first, second in EQUAL_TRUNKS:
+            half = slots_all[column][1][0]
+            pair = [(column, net_of(half, n, port_maps.get(half, {}))) for n in (first, second)]
+            if all(key in reach for key in pair):
+                low = min(reach[key][0] for key in pair)
+                high = max(reach[key][1] for key in pair)
+                for key in pair:
+                    reach[key] = [low, high]
     for first, second in EQUAL:
         pair = [min(spans[first] + spans[second]), max(spans[first] + spans[second])]
         spans[first] += pair
         spans[second] += pair
+    # shields: VSS tracks joined to every top-tier VSS trunk that crosses them
+    for net in track_y:
+        if net.startswith(SHIELD):
+            spans[net] = [trunk_x(c, "VSS") for c, (t, _) in enumerate(slots_all) if t == "top"]
+            for x_ in spans[net]:
+                drawing.via2(x_, track_y[net])
     for net, xs in spans.items():
         y_ = track_y[net]
         drawing.rect("metal2", min(xs) - 0.25, y_ - TRACK_WIDTH / 2, max(xs) + 0.25, y_ + TRACK_WIDTH / 2)
@@ -443,12 +489,13 @@ def main():
         reach[(column, x_net[0])][1] = cap_y0 - 1.5
         drawing.via3(xr, cap_y0 - 1.7)
         top_centre = (info["top"][0] + info["top"][2]) / 2
-        ox = xr - top_centre
+        flip = mirrored(column)
+        ox = xr + top_centre if flip else xr - top_centre
         oy = cap_y0 - info["plate"][1]
-        drawing.uses.append((info["cell"], f"CX_{slot[0]}", info["stamp"], ox, oy, info["box"]))
+        drawing.uses.append((info["cell"], f"CX_{slot[0]}", info["stamp"], ox, oy, info["box"], *([True] if flip else [])))
         drawing.rect("metal4", xr - 0.3, cap_y0 - 1.9, xr + 0.3, info["top"][1] + oy + 0.5)
         # bottom plate down to the VSS bar, clear of the X riser
-        xv = ox + info["plate"][0] + 0.3
+        xv = ox - info["plate"][0] - 0.3 if flip else ox + info["plate"][0] + 0.3
         drawing.rect("metal3", xv - 0.2, sum(bar) / 2, xv + 0.2, cap_y0 + 0.5)
         drawing.via2(xv, sum(bar) / 2)
     for (column, net), (low, high) in reach.items():
