@@ -8,7 +8,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 main: build
 	signoff sim signoff/tda.toml amplify --corner tt
 
-build: $(BUILD)/tda_ctrl.vvp $(BUILD)/kit/dfxtp_1.spice $(BUILD)/kit/buf_2.spice stimulus-check
+build: $(BUILD)/tda_ctrl.vvp $(BUILD)/kit/dfxtp_1.spice $(BUILD)/kit/buf_2.spice stimulus-check layout
+
+# drawn halves: Magic's device generators, placed and wired by layout/halves.py
+layout:
+	$(PYTHON) layout/halves.py $(BUILD)/layout/tda_halves.gds
+
+# picture of the drawn halves for the documents
+picture: layout
+	klayout -zz -r layout/picture.py -rd gds=$(BUILD)/layout/tda_halves.gds -rd png=doc/layout_halves.png
 
 # committed stimulus equals what its generator writes now
 stimulus-check:
@@ -34,7 +42,7 @@ review: build
 	signoff sim signoff/tda.toml review_search --corner tt
 	signoff sim signoff/tda.toml review_enable --corner tt
 
-.PHONY: main build stimulus-check test signoff-all clean review
+.PHONY: main build layout picture stimulus-check test signoff-all clean review
 
 # corner header for block benches
 corner_process_tt := tt

@@ -1,4 +1,6 @@
 * tda_top: maiden-stretch time-difference amplifier, blocks connected
+* tda_core is the level above the drawn halves, so it is included, not listed
+.include tda_core.spice
 
 * replica loop: phase detector into the pump
 .subckt tda_loop REF FB CLEAR TRACK DISCHARGE SLEEP VBN VCTRL VDD VSS

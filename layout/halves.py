@@ -510,8 +510,9 @@ drc euclidean on
 drc style drc(full)
 drc check
 drc catchup
-puts "drc_count = [drc count total]"
-foreach {{why boxes}} [drc listall why] {{ puts "drc: $why ([llength $boxes])" }}
+set errors 0
+foreach {{why boxes}} [drc listall why] {{ puts "drc: $why ([llength $boxes])"; incr errors [llength $boxes] }}
+puts "drc errors (Magic, full rules) = $errors"
 gds write {os.path.abspath(OUT)}
 quit -noprompt
 """
