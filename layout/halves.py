@@ -32,8 +32,11 @@ O2N |
 tap
 IO1 | ID
 NO1 | ND
-IO2 | IS
-NO2 | NS
+IO2 |
+NO2 |
+tap
+IS  |
+NS  |
 IP1 | IP2
 NP1 | NP2
 tap
@@ -58,11 +61,40 @@ TIERS = [("top", ["dummy", "C.L", "A.L", "B.L*", "D.L*", "dummy*"]),
 # X nets: each CX sits above the trunk of its X, so the four X wires are copies.
 CAPS = ["XA", "XB", "XC", "XD"]
 
-# Metal3 trunks of a column from its left edge, by tda_half's net names: X and the
-# nodes of the two paths first, over the devices; the bias gates (ICG, NCG) between
-# VSS and VDD, away from every switching net.
-TRUNKS = ["X", "IT", "NT", "IS", "NS", "ID", "ND", "IF1", "IF2", "IF3", "IF4", "Y1", "OUT", "PRE",
-          "VCLAMP", "ST", "SC", "BT", "BC", "ON", "VSS", "ICG", "NCG", "VDD"]
+# Metal3 trunks of a column from its left edge, by tda_half's net names, for the top
+# and the bottom tier. Both tiers' trunks meet in the channel, so a place is taken by
+# at most one net that goes down (top) or up (bottom) into it; a net of one tier
+# only (X, Y1, ID, ND, the footers IF) shares its place with the other tier's.
+# X and the nodes of the two paths sit over the devices; the bias gates (ICG, NCG)
+# between VSS and VDD, away from every switching net.
+TRUNKS = """
+X      ID
+IT     ND
+NT     IS
+Y1     NS
+IS     IF3
+NS     IF4
+ID     -
+ND     -
+IF1    SC
+IF2    ON
+OUT    -
+PRE    -
+ST     -
+BT     -
+BC     -
+SC     -
+VCLAMP -
+ON     -
+VSS    -
+-      VSS
+ICG    -
+-      ICG
+NCG    -
+-      NCG
+VDD    -
+-      VDD
+"""
 # the current-starved path and the digital path: trunks drawn to the same length
 EQUAL_TRUNKS = [("IS", "NS"), ("IT", "NT"), ("ID", "ND")]
 
@@ -71,7 +103,7 @@ EQUAL_TRUNKS = [("IS", "NS"), ("IT", "NT"), ("ID", "ND")]
 # between quiet nets; the bias tracks lie below the quiet starve drains.
 SHIELD = "|"      # a VSS shield track
 TRACKS = ["VDD", "OA", "OB", "OC", "OD", "PREA", "PREB", "PREL", "TA", "CA", "TB", "CB", "TAB", "CAB",
-          "TL", "CL", "ON", "|", "A.IT", "B.IT", "|", "C.IT", "D.NT", "|", "A.NT", "B.NT", "|", "C.NT", "D.IT",
+          "TL", "CL", "ON", "|", "A.ID", "B.ID", "|", "C.ID", "D.ND", "|", "A.ND", "B.ND", "|", "C.ND", "D.ID",
           "|", "A.IS", "B.IS", "|", "C.IS", "D.NS", "|", "A.NS", "B.NS", "|", "C.NS", "D.IS", "|",
           "VCLAMP", "VCTRL", "VGAIN", "VREF", "VSS"]
 # D is drawn with its two paths exchanged, so that its digital path is the mirror
@@ -86,7 +118,7 @@ def swap(name):
 
 
 # pairs of equal length: the shorter track is drawn as long as the longer
-EQUAL = [("C.IT", "D.NT"), ("C.IS", "D.NS")]
+EQUAL = [("C.ID", "D.ND"), ("C.IS", "D.NS")]
 
 # Geometry in um
 TRUNK_PITCH = 0.7        # metal3 trunks: 0.4 wide, 0.3 apart
@@ -325,18 +357,23 @@ def main():
             slots_all.append((tier, slot))
 
     # trunks: a fixed place for each of tda_half's nets
+    table = [line.split() for line in TRUNKS.strip().splitlines()]
     column_nets = []
     for (tier, slot), col in zip(slots_all, columns):
-        local = [swap(n) for n in TRUNKS] if slot[0] in SWAPPED else TRUNKS
-        order = ["VSS", "VDD"] if slot.startswith("dummy") else [net_of(slot[0], n, port_maps[slot[0]]) for n in local]
+        if slot.startswith("dummy"):
+            order = ["VSS", "VDD"]
+        else:
+            local = [row[0 if tier == "top" else 1] for row in table]
+            local = [swap(n) if slot[0] in SWAPPED else n for n in local]
+            order = [None if n == "-" else net_of(slot[0], n, port_maps[slot[0]]) for n in local]
+            # a signal tied to a rail (C's BC is VDD) takes the rail's own place
+            order = [None if n in ("VSS", "VDD") and l not in ("VSS", "VDD") else n for n, l in zip(order, local)]
         nets = {n for e in col for n in e[4]} | {"VSS", "VDD"}
         if nets - set(order):
             sys.exit(f"nets with no trunk in {slot}: {' '.join(sorted(nets - set(order)))}")
-        # a net already placed (C's NCG is VSS) leaves its place empty
-        column_nets.append([n if n in nets and n not in order[:i] else None for i, n in enumerate(order)])
+        column_nets.append([n if n in nets else None for n in order])
     max_width = max(cells[k]["box"][2] - cells[k]["box"][0] for k in kinds)
-    # the two tiers' trunks meet in the channel: they take alternate places
-    widths = [max(2 * len(nets) * TRUNK_PITCH, max_width) + COLUMN_GAP for nets in column_nets]
+    widths = [max(len(nets) * TRUNK_PITCH, max_width) + COLUMN_GAP for nets in column_nets]
     x0s = []
     for tier, slots, side, tier_rows in tiers:
         x = 0.0
@@ -350,7 +387,7 @@ def main():
         return slots_all[column][1].endswith("*")
 
     def trunk_x(column, net):
-        place = 2 * column_nets[column].index(net) + (slots_all[column][0] == "bottom")
+        place = column_nets[column].index(net)
         if mirrored(column):
             return x0s[column] + widths[column] - COLUMN_GAP - TRUNK_WIDTH / 2 - place * TRUNK_PITCH
         return x0s[column] + TRUNK_WIDTH / 2 + place * TRUNK_PITCH
@@ -438,6 +475,11 @@ def main():
     channel_top = top_bottom - 0.6
     track_y = {t: channel_top - TRACK_WIDTH / 2 - i * TRACK_PITCH for i, t in enumerate(tracks)}
     draw_tier("bottom", tiers[1][3], channel_top - len(tracks) * TRACK_PITCH - 0.4)
+    half_count = len(slots_all) // 2
+    for column in range(half_count):
+        for top, bottom in zip(column_nets[column], column_nets[column + half_count]):
+            if top in track_y and bottom in track_y and top != bottom:
+                sys.exit(f"{top} and {bottom} share a trunk place in the channel: see TRUNKS")
     spans = {}
     for (column, net) in list(reach):
         if net in track_y:
