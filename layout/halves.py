@@ -68,30 +68,30 @@ CAPS = ["XA", "XB", "XC", "XD"]
 # X and the nodes of the two paths sit over the devices; the bias gates (ICG, NCG)
 # between VSS and VDD, away from every switching net.
 TRUNKS = """
-X      ID
-IT     ND
+X      ICG
+ICG    IF3
+IT     NCG
+NCG    IF4
 NT     IS
-Y1     NS
-IS     IF3
-NS     IF4
+Y1     ID
+IS     -
 ID     -
+VSS    -
+-      VSS
+NS     -
 ND     -
-IF1    SC
-IF2    ON
-OUT    -
-PRE    -
+IF1    NS
+IF2    ND
+ON     -
+-      ON
+VCLAMP -
+SC     -
+-      SC
 ST     -
 BT     -
 BC     -
-SC     -
-VCLAMP -
-ON     -
-VSS    -
--      VSS
-ICG    -
--      ICG
-NCG    -
--      NCG
+PRE    -
+OUT    -
 VDD    -
 -      VDD
 """
@@ -102,10 +102,10 @@ EQUAL_TRUNKS = [("IS", "NS"), ("IT", "NT"), ("ID", "ND")]
 # (A with B, C's current-starved path with D's digital path) lies side by side
 # between quiet nets; the bias tracks lie below the quiet starve drains.
 SHIELD = "|"      # a VSS shield track
-TRACKS = ["VDD", "OA", "OB", "OC", "OD", "PREA", "PREB", "PREL", "TA", "CA", "TB", "CB", "TAB", "CAB",
-          "TL", "CL", "ON", "|", "A.ID", "B.ID", "|", "C.ID", "D.ND", "|", "A.ND", "B.ND", "|", "C.ND", "D.ID",
+TRACKS = ["VDD", "OA", "OB", "OC", "OD", "PREA", "PREB", "PREL", "TA", "TB", "TL", "TAB", "CAB",
+          "VCLAMP", "ON", "|", "A.ID", "B.ID", "|", "C.ID", "D.ND", "|", "A.ND", "B.ND", "|", "C.ND", "D.ID",
           "|", "A.IS", "B.IS", "|", "C.IS", "D.NS", "|", "A.NS", "B.NS", "|", "C.NS", "D.IS", "|",
-          "VCLAMP", "VCTRL", "VGAIN", "VREF", "VSS"]
+          "VCTRL", "VGAIN", "VREF", "|", "CA", "CB", "CL", "VSS"]
 # D is drawn with its two paths exchanged, so that its digital path is the mirror
 # image of C's current-starved path
 SWAPPED = ["D"]
@@ -466,7 +466,7 @@ def main():
     for column, col in enumerate(columns):
         for net in {n for e in col for n in e[4]} | {"VSS"}:
             nets_seen.setdefault(net, set()).add(column)
-    need = {n for n, cols in nets_seen.items() if len(cols) > 1 or n in ports}
+    need = {n for n, cols in nets_seen.items() if len(cols) > 1}
     missing = need - set(TRACKS)
     if missing:
         sys.exit(f"nets with no channel track: {' '.join(sorted(missing))}")
@@ -542,7 +542,11 @@ def main():
         drawing.via2(xv, sum(bar) / 2)
     for (column, net), (low, high) in reach.items():
         xt = trunk_x(column, net)
+        high = max(high, low + 0.4)       # metal3 area (met3.6)
         drawing.rect("metal3", xt - TRUNK_WIDTH / 2, low - 0.2, xt + TRUNK_WIDTH / 2, high + 0.2)
+        # a port of one column is labelled on its trunk
+        if net in ports and net not in track_y:
+            drawing.label(net, "metal3", xt - TRUNK_WIDTH / 2, high - 0.2, xt + TRUNK_WIDTH / 2, high + 0.2)
 
     drawing.write(WORK, "tda_halves")
     os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
