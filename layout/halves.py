@@ -2,9 +2,10 @@
 
 python3 layout/halves.py [OUT.gds]   (default build/layout/tda_halves.gds)
 
-The devices come from design/tda_halves.spice; the placement is PLAN below and the
-channel tracks are TRACKS. Each half is split into a left and a right column, placed
-D C A B | B A C D, so that every half's devices in a row share one centroid.
+The devices and their nets come from design/tda_halves.spice. PLAN places them in rows,
+TIERS in columns, TRUNKS gives each net its metal3 trunk in a column and TRACKS its
+metal2 track in the channel between the two tiers. Every device terminal reaches its
+net's trunk by a metal2 stub; nothing else is routed.
 """
 import os
 import re
@@ -17,9 +18,10 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout"
 WORK = os.path.join(os.path.dirname(os.path.abspath(OUT)), "mag")
 MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
 
-# Rows from the top. "LEFT | RIGHT" names devices of tda_half; a device named on both
-# sides is split into two parallel devices of half the width. tap and ntap are
-# substrate and well tap rows. The rows on X sit next to the channel, to keep X short.
+# Rows from the top, one device of each half in each column. "LEFT | RIGHT" names the
+# devices of tda_half for the top and the bottom tier; a device named on both sides is
+# split into two parallel devices of half the width. tap and ntap are substrate and
+# well tap rows. X and its devices stay in the top tier, under their CX.
 PLAN = """
 ntap
 O1P |
@@ -69,21 +71,24 @@ CAPS = ["XA", "XB", "XC", "XD"]
 # between VSS and VDD, away from every switching net.
 TRUNKS = """
 X      ICG
-ICG    IF3
+ICG    -
 IT     NCG
-NCG    IF4
-NT     IS
-Y1     ID
-IS     -
-ID     -
+NCG    -
+NT     -
+Y1     -
+-      -
+IS     IF3
+ID     IF4
 VSS    -
 -      VSS
 NS     -
 ND     -
-IF1    NS
-IF2    ND
+IF1    IS
+IF2    ID
 ON     -
 -      ON
+-      NS
+-      ND
 VCLAMP -
 SC     -
 -      SC
@@ -136,12 +141,15 @@ GRID = 0.005
 # -- device list -------------------------------------------------------------
 
 def parse_schematic(path):
-    """Return (half devices, instances) from the two subcircuits."""
-    subckts, name = {}, None
+    """Return tda_half's devices, the halves' port maps and tda_halves' ports."""
+    subckts, name, lines = {}, None, []
     for line in open(path):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
         words = line.split()
         if words[0].lower() == ".subckt":
             name = words[1]
@@ -290,9 +298,7 @@ def main():
             os.remove(os.path.join(WORK, name))
     os.makedirs(WORK, exist_ok=True)
     devices, halves, ports = parse_schematic(SCHEMATIC)
-    half_of = {inst: inst[-1] for inst in halves}         # XA -> A
-    port_maps = {half_of[inst]: m for inst, m in halves.items()}
-    port_maps = {h: {k: v for k, v in m.items()} for h, m in port_maps.items()}
+    port_maps = {inst[-1]: nets for inst, nets in halves.items()}      # XA -> A
 
     # rows of the plan
     rows = []
@@ -348,6 +354,10 @@ def main():
                     names = [swap(n) for n in names]
                 for position, name in enumerate(names):
                     dev = devices[name]
+                    if row["pmos"] and tier != "top":
+                        sys.exit(f"{name}: PMOS rows belong to the top tier, under its nwell")
+                    if dev["nets"][3] != ("VDD" if row["pmos"] else "VSS"):
+                        sys.exit(f"{name}: the taps tie every body to its rail")
                     if slot.startswith("dummy"):
                         nets = ["VDD" if row["pmos"] else "VSS"] * 3
                     else:
