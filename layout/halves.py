@@ -6,6 +6,10 @@ The devices and their nets come from design/tda_halves.spice. PLAN places them i
 TIERS in columns, TRUNKS gives each net its metal3 trunk in a column and TRACKS its
 metal2 track in the channel between the two tiers. Every device terminal reaches its
 net's trunk by a metal2 stub; nothing else is routed.
+
+When tda_half gains a device, name it in PLAN; a new net takes a place in TRUNKS, and a
+new net that joins columns a track in TRACKS. The script
+stops and names whatever is missing.
 """
 import os
 import re
