@@ -578,7 +578,9 @@ quit -noprompt
 """
     log = run_magic(script, "write.tcl")
     print("\n".join(l for l in log.splitlines() if l.startswith("drc")))
-    box = bound([r for rects in drawing.paint.values() for r in rects])
+    placed = [(x - b[2], y + b[1], x - b[0], y + b[3]) if flip else (x + b[0], y + b[1], x + b[2], y + b[3])
+              for _, _, _, x, y, b, *flip in drawing.uses]
+    box = bound([r for rects in drawing.paint.values() for r in rects] + placed)
     print(f"tda_halves: {box[2] - box[0]:.2f} x {box[3] - box[1]:.2f} um, {len(drawing.uses)} instances")
 
 
