@@ -58,11 +58,12 @@ tap
 """
 
 # Two tiers of columns, half and side of PLAN: each half has one part in each tier,
-# and every half's two parts share one centroid (C A B D over D B A C).
-# A star marks a mirrored column, so that the cell is its own mirror image with A and
-# B, and C and D, exchanged.
-TIERS = [("top", ["dummy", "C.L", "A.L", "B.L*", "D.L*", "dummy*"]),
-         ("bottom", ["dummy", "D.R", "B.R", "A.R*", "C.R*", "dummy*"])]
+# and all four halves share one centroid (A C D B over B D C A). The replicas sit in
+# the middle, next to each other, which keeps their launch wiring short. A star marks
+# a mirrored column, so that the cell is its own mirror image with A and B, and C and
+# D, exchanged.
+TIERS = [("top", ["dummy", "A.L", "C.L", "D.L*", "B.L*", "dummy*"]),
+         ("bottom", ["dummy", "B.R", "D.R", "C.R*", "A.R*", "dummy*"])]
 
 # X nets: each CX sits above the trunk of its X, so the four X wires are copies.
 CAPS = ["XA", "XB", "XC", "XD"]
@@ -114,7 +115,7 @@ SHIELD = "|"      # a VSS shield track
 TRACKS = ["VDD", "OA", "OB", "OC", "OD", "PREA", "PREB", "PREL", "TA", "TB", "TL", "TAB", "CAB",
           "VCLAMP", "ON", "|", "A.ID", "B.ID", "|", "C.ID", "D.ND", "|", "A.ND", "B.ND", "|", "C.ND", "D.ID",
           "|", "A.IS", "B.IS", "|", "C.IS", "D.NS", "|", "A.NS", "B.NS", "|", "C.NS", "D.IS", "|",
-          "VCTRL", "VGAIN", "VREF", "|", "CA", "CB", "CL", "VSS"]
+          "VCTRL", "VGAIN", "VREF", "|", "CA", "CB", "|", "CL", "VSS"]
 # D is drawn with its two paths exchanged, so that its digital path is the mirror
 # image of C's current-starved path
 SWAPPED = ["D"]
