@@ -59,13 +59,13 @@ tap
 
 # Two tiers of columns, half and side of PLAN: each half has one part in each tier,
 # and all four halves share one centroid (A C D B over B D C A). The replicas sit in
-# the middle, next to each other, which keeps their launch wiring short. A star marks
-# a mirrored column, so that the cell is its own mirror image with A and B, and C and
-# D, exchanged.
-TIERS = [("top", ["dummy", "A.L", "C.L", "D.L*", "B.L*", "dummy*"]),
-         ("bottom", ["dummy", "B.R", "D.R", "C.R*", "A.R*", "dummy*"])]
+# the middle, which keeps their launch wiring short, with X_C and X_D side by side on
+# the two inner edges. A star marks a mirrored column, so that the cell is its own
+# mirror image with A and B, and C and D, exchanged.
+TIERS = [("top", ["dummy", "A.L", "C.L*", "D.L", "B.L*", "dummy*"]),
+         ("bottom", ["dummy", "B.R", "D.R*", "C.R", "A.R*", "dummy*"])]
 
-# X nets: each CX sits above the trunk of its X, so the four X wires are copies.
+# X nets: each CX sits above its own column, so the four X wires are copies.
 CAPS = ["XA", "XB", "XC", "XD"]
 
 # Metal3 trunks of a column from its left edge, by tda_half's net names, for the top
@@ -527,32 +527,38 @@ def main():
         if net in ports:
             drawing.label(net, "metal2", min(xs) - 0.25, y_ - TRACK_WIDTH / 2, min(xs) + 0.25, y_ + TRACK_WIDTH / 2)
 
-    # CX above the column of its X; VSS bar above the rows joins the plates
+    # CX above the column of its X, away from the column's inner edge; the VSS bar
+    # above the rows joins the bottom plates
     info = cells[cap_kind]
     bar = (0.9, 1.3)
-    cap_y0 = 3.4
+    cap_y0 = 3.9
+    jog = cap_y0 - 1.7          # metal3 keeps 1.34 um from the MIM of another net (capm.11)
     for column, (tier, slot) in enumerate(slots_all):
         if tier != "top":
             continue
         reach[(column, "VSS")][1] = sum(bar) / 2
         drawing.via2(trunk_x(column, "VSS"), sum(bar) / 2)
     drawing.rect("metal2", 0, bar[0], cell_width, bar[1])
+    plate_width = info["plate"][2] - info["plate"][0]
     for column, (tier, slot) in enumerate(slots_all):
         x_net = [n for n in column_nets[column] if n in CAPS]
         if not x_net:
             continue
-        xr = trunk_x(column, x_net[0])
-        # metal3 keeps 1.34 um from the MIM of another net (capm.11): via3 below the plate
-        reach[(column, x_net[0])][1] = cap_y0 - 1.5
-        drawing.via3(xr, cap_y0 - 1.7)
-        top_centre = (info["top"][0] + info["top"][2]) / 2
         flip = mirrored(column)
-        ox = xr + top_centre if flip else xr - top_centre
+        direction = -1 if flip else 1
+        xr = trunk_x(column, x_net[0])
+        xc = xr + direction * (plate_width / 2 + 0.8)
+        top_centre = (info["top"][0] + info["top"][2]) / 2
+        ox = xc + top_centre if flip else xc - top_centre
         oy = cap_y0 - info["plate"][1]
         drawing.uses.append((info["cell"], f"CX_{slot[0]}", info["stamp"], ox, oy, info["box"], *([True] if flip else [])))
-        drawing.rect("metal4", xr - 0.3, cap_y0 - 1.9, xr + 0.3, info["top"][1] + oy + 0.5)
-        # bottom plate down to the VSS bar, clear of the X riser
-        xv = ox - info["plate"][0] - 0.3 if flip else ox + info["plate"][0] + 0.3
+        # X: trunk up to the jog, metal3 across, via3, metal4 up to the top plate
+        reach[(column, x_net[0])][1] = jog
+        drawing.rect("metal3", min(xr, xc) - 0.2, jog - 0.2, max(xr, xc) + 0.2, jog + 0.2)
+        drawing.via3(xc, jog)
+        drawing.rect("metal4", xc - 0.3, jog - 0.2, xc + 0.3, info["top"][1] + oy + 0.5)
+        # bottom plate down to the VSS bar at its outer end
+        xv = xc + direction * (plate_width / 2 - 0.5)
         drawing.rect("metal3", xv - 0.2, sum(bar) / 2, xv + 0.2, cap_y0 + 0.5)
         drawing.via2(xv, sum(bar) / 2)
     for (column, net), (low, high) in reach.items():
