@@ -476,7 +476,7 @@ def main():
     top_bottom = draw_tier("top", tiers[0][3], 0.0)
     drawing.rect("nwell", -0.4, nwell[0], cell_width + 0.4, nwell[1])
 
-    # channel below the columns
+    # channel between the tiers: a track for every net of more than one column
     nets_seen = {}
     for column, col in enumerate(columns):
         for net in {n for e in col for n in e[4]} | {"VSS"}:
