@@ -25,7 +25,9 @@ MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tec
 # Rows from the top, one device of each half in each column. "LEFT | RIGHT" names the
 # devices of tda_half for the top and the bottom tier; a device named on both sides is
 # split into two parallel devices of half the width. tap and ntap are substrate and
-# well tap rows. X and its devices stay in the top tier, under their CX.
+# well tap rows. Only the starve groups and their footers are split between the
+# tiers: every other node stays in one column, where its wiring is short (the steering
+# edges, dump nodes and middle nodes set the gain; see the layout notes).
 PLAN = """
 ntap
 O1P |
@@ -36,15 +38,20 @@ O1N |
 CL  |
 O2N |
 tap
-IO1 | ID
-NO1 | ND
+IO1 |
+NO1 |
 IO2 |
 NO2 |
 tap
 IS  |
 NS  |
-IP1 | IP2
-NP1 | NP2
+ID  |
+ND  |
+tap
+IP1 |
+NP1 |
+IP2 |
+NP2 |
 tap
 IC1 | NC3
 NC1 | IC3
@@ -58,7 +65,7 @@ tap
 """
 
 # Two tiers of columns, half and side of PLAN: each half has one part in each tier,
-# and all four halves share one centroid (A C D B over B D C A). The replicas sit in
+# and the four starve groups share one centroid (A C D B over B D C A). The replicas sit in
 # the middle, which keeps their launch wiring short, with X_C and X_D side by side on
 # the two inner edges. A star marks a mirrored column, so that the cell is its own
 # mirror image with A and B, and C and D, exchanged.
@@ -89,21 +96,18 @@ VSS    -
 NS     -
 ND     -
 IF1    IS
-IF2    ID
+IF2    -
 ON     -
 -      ON
 -      NS
--      ND
 VCLAMP -
 SC     -
--      SC
 ST     -
 BT     -
 BC     -
 PRE    -
 OUT    -
 VDD    -
--      VDD
 """
 # the current-starved path and the digital path: trunks drawn to the same length
 EQUAL_TRUNKS = [("IS", "NS"), ("IT", "NT"), ("ID", "ND")]
@@ -112,10 +116,11 @@ EQUAL_TRUNKS = [("IS", "NS"), ("IT", "NT"), ("ID", "ND")]
 # (A with B, C's current-starved path with D's digital path) lies side by side
 # between quiet nets; the bias tracks lie below the quiet starve drains.
 SHIELD = "|"      # a VSS shield track
-TRACKS = ["VDD", "OA", "OB", "OC", "OD", "PREA", "PREB", "PREL", "TA", "TB", "TL", "TAB", "CAB",
-          "VCLAMP", "ON", "|", "A.ID", "B.ID", "|", "C.ID", "D.ND", "|", "A.ND", "B.ND", "|", "C.ND", "D.ID",
-          "|", "A.IS", "B.IS", "|", "C.IS", "D.NS", "|", "A.NS", "B.NS", "|", "C.NS", "D.IS", "|",
-          "VCTRL", "VGAIN", "VREF", "|", "CA", "CB", "|", "CL", "VSS"]
+TRACKS = ["|", "A.IS", "B.IS", "|", "C.IS", "D.NS", "|", "A.NS", "B.NS", "|", "C.NS", "D.IS", "|",
+          "ON", "VCTRL", "VGAIN", "VREF", "VSS"]
+# Metal2 channel tracks above the top tier, from the tier up: the edges shared by two
+# halves, then the rails; the capacitors' plates join the VSS track at the top.
+TOP_TRACKS = ["|", "TAB", "CAB", "|", "TL", "CL", "PREL", "|", "VCLAMP", "VDD", "VSS"]
 # D is drawn with its two paths exchanged, so that its digital path is the mirror
 # image of C's current-starved path
 SWAPPED = ["D"]
@@ -128,7 +133,7 @@ def swap(name):
 
 
 # pairs of equal length: the shorter track is drawn as long as the longer
-EQUAL = [("C.ID", "D.ND"), ("C.IS", "D.NS")]
+EQUAL = [("C.IS", "D.NS")]
 
 # Geometry in um
 TRUNK_PITCH = 0.7        # metal3 trunks: 0.4 wide, 0.3 apart
@@ -383,7 +388,8 @@ def main():
             order = [None if n == "-" else net_of(slot[0], n, port_maps[slot[0]]) for n in local]
             # a signal tied to a rail (C's BC is VDD) takes the rail's own place
             order = [None if n in ("VSS", "VDD") and l not in ("VSS", "VDD") else n for n, l in zip(order, local)]
-        nets = {n for e in col for n in e[4]} | {"VSS", "VDD"}
+        rails = {"VSS", "VDD"} if any(r.get("tap") == "VDD" for r in tiers[tier != "top"][3]) else {"VSS"}
+        nets = {n for e in col for n in e[4]} | rails
         if nets - set(order):
             sys.exit(f"nets with no trunk in {slot}: {' '.join(sorted(nets - set(order)))}")
         column_nets.append([n if n in nets else None for n in order])
@@ -476,32 +482,43 @@ def main():
     top_bottom = draw_tier("top", tiers[0][3], 0.0)
     drawing.rect("nwell", -0.4, nwell[0], cell_width + 0.4, nwell[1])
 
-    # channel between the tiers: a track for every net of more than one column
+    # channels: one above the top tier (TOP_TRACKS), one between the tiers (TRACKS);
+    # a track for every net of more than one column
     nets_seen = {}
     for column, col in enumerate(columns):
         for net in {n for e in col for n in e[4]} | {"VSS"}:
             nets_seen.setdefault(net, set()).add(column)
     need = {n for n, cols in nets_seen.items() if len(cols) > 1}
-    missing = need - set(TRACKS)
+    missing = need - set(TRACKS) - set(TOP_TRACKS)
     if missing:
         sys.exit(f"nets with no channel track: {' '.join(sorted(missing))}")
-    tracks = [t for t in TRACKS if t in need or t == SHIELD]
-    tracks = [t if t != SHIELD else f"{SHIELD}{i}" for i, t in enumerate(tracks)]
+    for (column, net) in reach:
+        if slots_all[column][0] == "bottom" and net in need and net not in TRACKS:
+            sys.exit(f"{net} reaches the bottom tier: its track belongs in TRACKS")
+
+    def listing(names):
+        kept = [t for t in names if t in need or t == SHIELD]
+        return [t if t != SHIELD else f"{SHIELD}{i}" for i, t in enumerate(kept)]
+    upper = listing(TOP_TRACKS)
+    upper_y = {t: 0.9 + TRACK_WIDTH / 2 + i * TRACK_PITCH for i, t in enumerate(upper)}
+    middle = listing(TRACKS)
     channel_top = top_bottom - 0.6
-    track_y = {t: channel_top - TRACK_WIDTH / 2 - i * TRACK_PITCH for i, t in enumerate(tracks)}
-    draw_tier("bottom", tiers[1][3], channel_top - len(tracks) * TRACK_PITCH - 0.4)
+    middle_y = {t: channel_top - TRACK_WIDTH / 2 - i * TRACK_PITCH for i, t in enumerate(middle)}
+    draw_tier("bottom", tiers[1][3], channel_top - len(middle) * TRACK_PITCH - 0.4)
     half_count = len(slots_all) // 2
     for column in range(half_count):
         for top, bottom in zip(column_nets[column], column_nets[column + half_count]):
-            if top in track_y and bottom in track_y and top != bottom:
+            if top in middle_y and bottom in middle_y and top != bottom:
                 sys.exit(f"{top} and {bottom} share a trunk place in the channel: see TRUNKS")
-    spans = {}
+    spans = {}          # (track y, net) -> trunk places on it
     for (column, net) in list(reach):
-        if net in track_y:
-            xt = trunk_x(column, net)
-            extend(column, net, track_y[net])
-            drawing.via2(xt, track_y[net])
-            spans.setdefault(net, []).append(xt)
+        channels = [middle_y] + ([upper_y] if slots_all[column][0] == "top" else [])
+        for ys in channels:
+            if net in ys:
+                xt = trunk_x(column, net)
+                extend(column, net, ys[net])
+                drawing.via2(xt, ys[net])
+                spans.setdefault((ys[net], net), []).append(xt)
     for column, nets in enumerate(column_nets):
         for first, second in EQUAL_TRUNKS:
             half = slots_all[column][1][0]
@@ -512,33 +529,28 @@ def main():
                 for key in pair:
                     reach[key] = [low, high]
     for first, second in EQUAL:
-        pair = [min(spans[first] + spans[second]), max(spans[first] + spans[second])]
-        spans[first] += pair
-        spans[second] += pair
+        keys = [(middle_y[n], n) for n in (first, second)]
+        pair = [min(spans[keys[0]] + spans[keys[1]]), max(spans[keys[0]] + spans[keys[1]])]
+        for key in keys:
+            spans[key] += pair
     # shields: VSS tracks joined to every top-tier VSS trunk that crosses them
-    for net in track_y:
-        if net.startswith(SHIELD):
-            spans[net] = [trunk_x(c, "VSS") for c, (t, _) in enumerate(slots_all) if t == "top"]
-            for x_ in spans[net]:
-                drawing.via2(x_, track_y[net])
-    for net, xs in spans.items():
-        y_ = track_y[net]
+    for ys in (middle_y, upper_y):
+        for net in ys:
+            if net.startswith(SHIELD):
+                spans[(ys[net], net)] = [trunk_x(c, "VSS") for c, (t, _) in enumerate(slots_all) if t == "top"]
+                for x_ in spans[(ys[net], net)]:
+                    drawing.via2(x_, ys[net])
+    for (y_, net), xs in spans.items():
         drawing.rect("metal2", min(xs) - 0.25, y_ - TRACK_WIDTH / 2, max(xs) + 0.25, y_ + TRACK_WIDTH / 2)
         if net in ports:
             drawing.label(net, "metal2", min(xs) - 0.25, y_ - TRACK_WIDTH / 2, min(xs) + 0.25, y_ + TRACK_WIDTH / 2)
+    tracked = set(middle_y) | set(upper_y)
 
-    # CX above the column of its X, away from the column's inner edge; the VSS bar
-    # above the rows joins the bottom plates
+    # CX above the upper channel, over the column of its X and away from the column's
+    # inner edge; the bottom plates join the upper channel's VSS track
     info = cells[cap_kind]
-    bar = (0.9, 1.3)
-    cap_y0 = 3.9
-    jog = cap_y0 - 1.7          # metal3 keeps 1.34 um from the MIM of another net (capm.11)
-    for column, (tier, slot) in enumerate(slots_all):
-        if tier != "top":
-            continue
-        reach[(column, "VSS")][1] = sum(bar) / 2
-        drawing.via2(trunk_x(column, "VSS"), sum(bar) / 2)
-    drawing.rect("metal2", 0, bar[0], cell_width, bar[1])
+    jog = max(upper_y.values()) + 0.9
+    cap_y0 = jog + 1.7          # metal3 keeps 1.34 um from the MIM of another net (capm.11)
     plate_width = info["plate"][2] - info["plate"][0]
     for column, (tier, slot) in enumerate(slots_all):
         x_net = [n for n in column_nets[column] if n in CAPS]
@@ -557,16 +569,17 @@ def main():
         drawing.rect("metal3", min(xr, xc) - 0.2, jog - 0.2, max(xr, xc) + 0.2, jog + 0.2)
         drawing.via3(xc, jog)
         drawing.rect("metal4", xc - 0.3, jog - 0.2, xc + 0.3, info["top"][1] + oy + 0.5)
-        # bottom plate down to the VSS bar at its outer end
+        # bottom plate down to the VSS track at its outer end
         xv = xc + direction * (plate_width / 2 - 0.5)
-        drawing.rect("metal3", xv - 0.2, sum(bar) / 2, xv + 0.2, cap_y0 + 0.5)
-        drawing.via2(xv, sum(bar) / 2)
+        drawing.rect("metal3", xv - 0.2, upper_y["VSS"], xv + 0.2, cap_y0 + 0.5)
+        drawing.via2(xv, upper_y["VSS"])
+        spans[(upper_y["VSS"], "VSS")].append(xv)
     for (column, net), (low, high) in reach.items():
         xt = trunk_x(column, net)
         high = max(high, low + 0.4)       # metal3 area (met3.6)
         drawing.rect("metal3", xt - TRUNK_WIDTH / 2, low - 0.2, xt + TRUNK_WIDTH / 2, high + 0.2)
         # a port of one column is labelled on its trunk
-        if net in ports and net not in track_y:
+        if net in ports and net not in tracked:
             drawing.label(net, "metal3", xt - TRUNK_WIDTH / 2, high - 0.2, xt + TRUNK_WIDTH / 2, high + 0.2)
 
     drawing.write(WORK, "tda_halves")
