@@ -22,9 +22,9 @@ CWC C VSS 5f
 .ends tda_edge
 
 * Both-high edge: a NAND drawn twice with its inputs swapped, so its delay is the
-* same whichever input comes last, then a true and complement pair as in tda_edge.
-* Its delay (about 120 ps) must outlast the edges of both inputs.
-.subckt tda_both A B T C VDD VSS
+* same whichever input comes last, then the true output. Each half makes its own
+* complement (its outer gate). The delay must outlast the edges of both inputs.
+.subckt tda_both A B T VDD VSS
 XP1 N A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP2 N B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN1 N A M1 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,10 +38,7 @@ XI3P N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XI3N N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT4P T N3 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XT4N T N3 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC5P C T VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC5N C T VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 CWT T VSS 5f
-CWC C VSS 5f
 .ends tda_both
 
 * Plain inverter
@@ -63,16 +60,26 @@ XLGN2 LM LAUNCH VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XLI LN LCK VDD VSS tda_inv WP=1 WN=0.5
 XEL LCK PREL TL CL VDD VSS tda_edge
 
-* clamp bias: a leg unit into two diodes, about 1.26 V at typical
-XCBP VCB VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCD2 VCB VCB VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCD1 VCM VCM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCBC VCB VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+* Cascode bias: four leg units into a half-width copy of the Ic cascode, over a long
+* device in triode. The copy sits at the cascode's current density, so the Ic starve
+* drains sit at the triode device's drop: 0.34 V typical, 0.31 V slow, 0.35 V fast.
+* Lower costs starve output resistance; higher puts the cascodes' knee above where X
+* has fallen to by the time the X side is cut at the slow corner.
+XCBP1 VCASCODE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBP2 VCASCODE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBP3 VCASCODE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBP4 VCASCODE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBK VCASCODE VCASCODE CASCODEFOOT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBT1 CASCODEFOOT VCASCODE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCBT2 CASCODEFOOT VCASCODE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Bypass, 3 pF: a cascode that nears its knee as its X fires pulls on its gate, and
+* VCASCODE is common to the four halves.
+XCBC VCASCODE VSS sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
 
 * both inputs high
-XAB TA TB TAB CAB VDD VSS tda_both
+XAB TA TB TAB VDD VSS tda_both
 * the four half cells
-XHALVES TA CA TB CB TAB CAB TL CL PREA PREB PREL ON VCTRL VGAIN VREF VCB OA OB OC OD VDD VSS tda_halves
+XHALVES TA CA TB CB TAB TL CL PREA PREB PREL ON VCTRL VGAIN VREF VCASCODE OA OB OC OD VDD VSS tda_halves
 
 * output drivers, each into two flip-flop inputs
 XOA OA OUTA VDD VSS tda_inv WP=4 WN=2

@@ -2,7 +2,7 @@ core transfer near zero input: dTout against dTin at codes 1, 3 and 5
 .include corner.spice
 .include ../../design/tda_core.spice
 .include ../../design/tda_halves.spice
-.param ncode=3 dlya=0 dlyb=0
+.param ncode=3 dlya=0 dlyb=0 shift=0
 
 VDD vdd 0 {vdd}
 
@@ -21,8 +21,8 @@ XDR vref vref 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 CVR vref 0 0.5p
 
 * inputs through 200 ohm with 60 ps edges
-VINA ina0 0 PULSE(0 {vdd} {2n+dlya} 60p 60p 4n 10n)
-VINB inb0 0 PULSE(0 {vdd} {2n+dlyb} 60p 60p 4n 10n)
+VINA ina0 0 PULSE(0 {vdd} {2n+dlya+shift} 60p 60p 4n 10n)
+VINB inb0 0 PULSE(0 {vdd} {2n+dlyb+shift} 60p 60p 4n 10n)
 RINA ina0 ina 200
 RINB inb0 inb 200
 VCLK clk 0 PULSE(0 {vdd} 2n 60p 60p 4n 10n)
@@ -49,6 +49,7 @@ end
 let codes = vector(3)
 compose codes values 1 3 5
 let outputs = vector(57)
+let failures = 0
 let k = 0
 foreach n 1 3 5
   alterparam ncode = $n
@@ -66,12 +67,18 @@ foreach n 1 3 5
     reset
     tran 10p 7n
     let half = vdd/2
-    meas tran tia when v(ina)=half rise=1
-    meas tran tib when v(inb)=half rise=1
-    meas tran toa when v(outa)=half rise=1
-    meas tran tob when v(outb)=half rise=1
-    let din = (tib - tia)*1e12
-    let dout = (tob - toa)*1e12
+    let edge.outa = -1
+    let edge.outb = -1
+    meas tran edge.ina when v(ina)=half rise=1
+    meas tran edge.inb when v(inb)=half rise=1
+    meas tran edge.outa when v(outa)=half rise=1
+    meas tran edge.outb when v(outb)=half rise=1
+    if edge.outa < 0 or edge.outb < 0
+      echo "error: code $n input $&j: an output edge was not found"
+      let failures = failures + 1
+    end
+    let din = (edge.inb - edge.ina)*1e12
+    let dout = (edge.outb - edge.outa)*1e12
     let outputs[k] = dout
     echo "code $n din $&din dout $&dout"
     let k = k + 1
@@ -97,12 +104,57 @@ foreach n 1 3 5
   let slope = (8*sxy - sx*sy)/(8*sxx - sx*sx)
   let error = (slope/g - 1)*100
   let step = ((outputs[k+16] - slope*50) - (outputs[k+2] + slope*50))/2
-  let local = (outputs[k+10] - outputs[k+8])/(inputs[10] - inputs[8])
+  let local = (outputs[k+11] - outputs[k+7])/(inputs[11] - inputs[7])
   let local_error = (local/g - 1)*100
   echo "gain_error_pct_code$n = $&error"
   echo "step_ps_code$n = $&step"
   echo "local_slope_error_pct_code$n = $&local_error"
   let k = k + 19
+end
+* Timing resolution of this bench: the spread of dTout for one input when both input
+* edges move together by fractions of the time step, at code 3 and 0 and +2 ps. The
+* local slope over -2 to +2 ps at G = 2.5 must hold to 3%, which is 0.3 ps of dTout.
+alterparam ncode = 3
+let worst_spread = 0
+foreach din 0 2
+  let lowest = 1e6
+  let highest = -1e6
+  foreach offset 0 0.37 0.81 1.53 2.29 4.66
+    let db = $din*1e-12
+    let sh = $offset*1e-12
+    alterparam dlya = 0
+    alterparam dlyb = $&db
+    alterparam shift = $&sh
+    reset
+    tran 10p 7n
+    let half = vdd/2
+    let edge.outa = -1
+    let edge.outb = -1
+    meas tran edge.ina when v(ina)=half rise=1
+    meas tran edge.inb when v(inb)=half rise=1
+    meas tran edge.outa when v(outa)=half rise=1
+    meas tran edge.outb when v(outb)=half rise=1
+    if edge.outa < 0 or edge.outb < 0
+      echo "error: resolution run $din $offset: an output edge was not found"
+      let failures = failures + 1
+    end
+    let dout = (edge.outb - edge.outa)*1e12
+    echo "resolution din $din shift $offset ps dout $&dout"
+    if dout < lowest
+      let lowest = dout
+    end
+    if dout > highest
+      let highest = dout
+    end
+  end
+  if highest - lowest > worst_spread
+    let worst_spread = highest - lowest
+  end
+end
+echo "resolution_ps = $&worst_spread"
+if failures > 0
+  echo "error: $&failures runs without their output edges"
+  quit 1
 end
 .endc
 .end

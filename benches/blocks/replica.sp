@@ -1,4 +1,4 @@
-replica C against D at equal current, and the bias kicks of a replica firing against A and B firing
+replica C against D at equal current, in the real cycle
 .include corner.spice
 .include ../../design/tda_core.spice
 .include ../../design/tda_halves.spice
@@ -18,16 +18,15 @@ CVG vgain 0 0.5p
 IVR vdd vref 10u
 XDR vref vref 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 CVR vref 0 0.5p
-
-* Vctrl held on the loop capacitor as in tracking: 10 Meg keeps the DC point and lets
-* each kick stay for the 40 ns of the run
+* Vctrl held on the loop capacitor as in tracking
 RVC vctrl_dc vctrl 10Meg
 CVC vctrl 0 1.02p
 
-* CLK launches the replicas at 2 ns; INA and INB rise together at 22 ns, code 3
-VCLK clk 0 PULSE(0 {vdd} 2n 60p 60p 10n 100n)
-VINA ina0 0 PULSE(0 {vdd} 22n 60p 60p 10n 100n)
-VINB inb0 0 PULSE(0 {vdd} 22n 60p 60p 10n 100n)
+* real cycle: CLK high 100 ns, the pair 20 ns after CLK rises and high 40 ns
+VCLK clk 0 PULSE(0 {vdd} 2n 100p 100p 99.9n 200n)
+VINA ina0 0 PULSE(0 {vdd} 22n 60p 60p 40n 200n)
+VINB inb0 0 PULSE(0 {vdd} 22n 60p 60p 40n 200n)
+RCLK clk0 clk 200
 RINA ina0 ina 200
 RINB inb0 inb 200
 
@@ -43,44 +42,41 @@ XFB2 0 outb 0 0 vdd vdd qb2 sky130_fd_sc_hd__dfxtp_1
 .option reltol=1e-5
 .control
 set num_threads=1
-tran 10p 40n
+save v(clk) v(fb) v(ref) v(xdut.xhalves.xc) v(xdut.xhalves.xc.y1) v(vdd)
+tran 100p 420n
 let half = vdd/2
-meas tran tclk when v(clk)=half rise=1
-meas tran tfb when v(fb)=half cross=1
-meas tran tref when v(ref)=half cross=1
-meas tran tina when v(ina)=half rise=1
-meas tran touta when v(outa)=half cross=1
-meas tran toutb when v(outb)=half cross=1
-meas tran vc0 find v(vctrl) at=1.5n
-meas tran vc1 find v(vctrl) at=20n
-meas tran vc2 find v(vctrl) at=39n
-meas tran vg0 find v(vgain) at=21.5n
-meas tran vgmax max v(vgain) from=21.5n to=30n
-meas tran vgmin min v(vgain) from=21.5n to=30n
-meas tran vr0 find v(vref) at=1.5n
-meas tran vrmax max v(vref) from=1.5n to=10n
-meas tran vrmin min v(vref) from=1.5n to=10n
-meas tran vravg avg v(vref) from=tclk to=tfb
-meas tran vcavg avg v(vctrl) from=tclk to=tfb
-let replica_skew_ps = (tfb - tref)*1e12
-let replica_delay_ns = (tfb - tclk)*1e9
-let half_delay_ns = (touta - tina)*1e9
-let pair_skew_ps = (toutb - touta)*1e12
-let vctrl_replica_step_mv = (vc1 - vc0)*1e3
-let vctrl_pair_step_mv = (vc2 - vc1)*1e3
-let vgain_pair_kick_mv = max(abs(vgmax - vg0), abs(vgmin - vg0))*1e3
-let vref_ramp_shift_mv = (vravg - vr0)*1e3
-let vctrl_ramp_shift_mv = (vcavg - vc0)*1e3
-let vref_replica_kick_mv = max(abs(vrmax - vr0), abs(vrmin - vr0))*1e3
+* third cycle, after two cycles of the periodic state
+let start = 401n
+let stop = 415n
+let edge.clk = -1
+let edge.fb = -1
+let edge.ref = -1
+let edge.y1 = -1
+meas tran edge.clk when v(clk)=half rise=1 from=400n to=$&stop
+meas tran edge.fb when v(fb)=half rise=1 from=$&start to=$&stop
+meas tran edge.ref when v(ref)=half rise=1 from=$&start to=$&stop
+meas tran edge.y1 when v(xdut.xhalves.xc.y1)=half rise=1 from=$&start to=$&stop
+if edge.clk < 0 or edge.fb < 0 or edge.ref < 0 or edge.y1 < 0
+  echo "error: a replica edge was not found"
+  quit 1
+end
+* tc from the slope of X_C between 0.2 and 0.4 V below VDD, to its level at the
+* threshold stage's crossing
+let upper = vdd - 0.2
+let lower = vdd - 0.4
+meas tran edge.upper when v(xdut.xhalves.xc)=$&upper fall=1 from=$&start to=$&stop
+meas tran edge.lower when v(xdut.xhalves.xc)=$&lower fall=1 from=$&start to=$&stop
+meas tran level.threshold find v(xdut.xhalves.xc) at=$&edge.y1
+let slope = 0.2/(edge.lower - edge.upper)
+let replica_skew_ps = (edge.fb - edge.ref)*1e12
+let replica_delay_ns = (edge.fb - edge.clk)*1e9
+let replica_tc_ns = (vdd - level.threshold)/slope*1e9
+let replica_threshold_v = level.threshold
+let replica_skew_tc_pct = replica_skew_ps/(replica_tc_ns*1e3)*100
 echo "replica_skew_ps = $&replica_skew_ps"
+echo "replica_skew_tc_pct = $&replica_skew_tc_pct"
 echo "replica_delay_ns = $&replica_delay_ns"
-echo "half_delay_ns = $&half_delay_ns"
-echo "pair_skew_ps = $&pair_skew_ps"
-echo "vctrl_replica_step_mv = $&vctrl_replica_step_mv"
-echo "vctrl_pair_step_mv = $&vctrl_pair_step_mv"
-echo "vgain_pair_kick_mv = $&vgain_pair_kick_mv"
-echo "vref_replica_kick_mv = $&vref_replica_kick_mv"
-echo "vref_ramp_shift_mv = $&vref_ramp_shift_mv"
-echo "vctrl_ramp_shift_mv = $&vctrl_ramp_shift_mv"
+echo "replica_tc_ns = $&replica_tc_ns"
+echo "replica_threshold_v = $&replica_threshold_v"
 .endc
 .end
