@@ -51,7 +51,9 @@ XNC1 NS NCG VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=1
 XNC2 NS NCG VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XNC3 NS NCG VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XNC4 NS NCG VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XNK NQ VCASCODE NS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.6 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* cascode at twice the Ic one's width, for In up to 100 uA: at W=8, NS fell to 0.26 V
+* at code 5 and the gain there read 5.5% low (core transfer at +-50 ps, schematic, tt)
+XNK NQ VCASCODE NS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.6 ad=4.64 as=4.64 pd=32.6 ps=32.6
 XNP1 NT ST NQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XNP2 ND SC NQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XNR ND FIRED NQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6

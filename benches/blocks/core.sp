@@ -36,6 +36,8 @@ XFB1 0 outb 0 0 vdd vdd qb1 sky130_fd_sc_hd__dfxtp_1
 XFB2 0 outb 0 0 vdd vdd qb2 sky130_fd_sc_hd__dfxtp_1
 .include ../../build/kit/dfxtp_1.spice
 
+* A 4 ps largest step holds dTout to 0.04 ps (resolution_ps below, tt); with only the
+* default 10 ps step, dTout at +2 ps spread over 1 ps as the inputs moved by 0 to 5 ps.
 .option reltol=1e-4
 .control
 set num_threads=1
@@ -50,6 +52,10 @@ let codes = vector(3)
 compose codes values 1 3 5
 let outputs = vector(57)
 let failures = 0
+* made before the first run, so that they stay visible from every run's plot
+let worst_spread = 0
+let lowest = 0
+let highest = 0
 let k = 0
 foreach n 1 3 5
   alterparam ncode = $n
@@ -65,7 +71,7 @@ foreach n 1 3 5
     alterparam dlya = $&da
     alterparam dlyb = $&db
     reset
-    tran 10p 7n
+    tran 10p 7n 0 4p
     let half = vdd/2
     let edge.outa = -1
     let edge.outb = -1
@@ -115,7 +121,6 @@ end
 * edges move together by fractions of the time step, at code 3 and 0 and +2 ps. The
 * local slope over -2 to +2 ps at G = 2.5 must hold to 3%, which is 0.3 ps of dTout.
 alterparam ncode = 3
-let worst_spread = 0
 foreach din 0 2
   let lowest = 1e6
   let highest = -1e6
@@ -126,7 +131,7 @@ foreach din 0 2
     alterparam dlyb = $&db
     alterparam shift = $&sh
     reset
-    tran 10p 7n
+    tran 10p 7n 0 4p
     let half = vdd/2
     let edge.outa = -1
     let edge.outb = -1

@@ -85,7 +85,7 @@ foreach n 3 5
     alterparam b0 = 1
   end
   reset
-  save v(vdd) v(clk) v(ina) v(inb) v(outa) v(outb) v(fb) v(ref) v(vctrl) v(vgain) v(vref)
+  save i(vsupply) v(vdd) v(clk) v(ina) v(inb) v(outa) v(outb) v(fb) v(ref) v(vctrl) v(vgain) v(vref)
   save v(xcore.xhalves.xa.is) v(xcore.xhalves.xa.ns) v(xcore.xhalves.xb.is) v(xcore.xhalves.xb.ns)
   save v(xcore.xhalves.xc.is) v(xcore.xhalves.xd.ns) v(xcore.xhalves.xa) v(xcore.xhalves.xc) v(xcore.vcascode)
   tran 1n 2400n
@@ -166,6 +166,10 @@ foreach n 3 5
     end
     let k = k + 1
   end
+  * supply of the whole bench over the measured cycles, for the record (not judged)
+  meas tran supply.current avg i(vsupply) from=1200n to=2400n
+  let supply_uw = -supply.current*vdd[0]*1e6
+  echo "code $n: bench supply $&supply_uw uW"
 end
 if failures > 0
   echo "error: $&failures cycles without their edges"
