@@ -39,12 +39,14 @@ XFB1 0 outb 0 0 vdd vdd qb1 sky130_fd_sc_hd__dfxtp_1
 XFB2 0 outb 0 0 vdd vdd qb2 sky130_fd_sc_hd__dfxtp_1
 .include ../../build/kit/dfxtp_1.spice
 
+* 4 ps largest step for the edge times, as in the core bench
 .option reltol=1e-5
 .control
 set num_threads=1
 save v(clk) v(fb) v(ref) v(xdut.xhalves.xc) v(xdut.xhalves.xc.y1) v(vdd)
-tran 100p 420n
-let half = vdd/2
+tran 100p 420n 0 4p
+let supply = vdd[0]
+let half = supply/2
 * third cycle, after two cycles of the periodic state
 let start = 401n
 let stop = 415n
@@ -62,15 +64,15 @@ if edge.clk < 0 or edge.fb < 0 or edge.ref < 0 or edge.y1 < 0
 end
 * tc from the slope of X_C between 0.2 and 0.4 V below VDD, to its level at the
 * threshold stage's crossing
-let upper = vdd - 0.2
-let lower = vdd - 0.4
+let upper = supply - 0.2
+let lower = supply - 0.4
 meas tran edge.upper when v(xdut.xhalves.xc)=$&upper fall=1 from=$&start to=$&stop
 meas tran edge.lower when v(xdut.xhalves.xc)=$&lower fall=1 from=$&start to=$&stop
 meas tran level.threshold find v(xdut.xhalves.xc) at=$&edge.y1
 let slope = 0.2/(edge.lower - edge.upper)
 let replica_skew_ps = (edge.fb - edge.ref)*1e12
 let replica_delay_ns = (edge.fb - edge.clk)*1e9
-let replica_tc_ns = (vdd - level.threshold)/slope*1e9
+let replica_tc_ns = (supply - level.threshold)/slope*1e9
 let replica_threshold_v = level.threshold
 let replica_skew_tc_pct = replica_skew_ps/(replica_tc_ns*1e3)*100
 echo "replica_skew_ps = $&replica_skew_ps"
