@@ -11,7 +11,7 @@ xhigh vdd 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xlow 0 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
 xbias ibias low vbp vbn vleg vdd 0 tda_bias
-xgain gain2 gain1 gain0 low vleg vgain vgain vref vref vdd 0 tda_gain_dac
+xgain gain2 gain1 gain0 low vleg vgain vgain vref vref vcascode vdd 0 tda_gain_dac
 
 * gain code pins through 200 ohm; a deck or --at code=N sets another code
 .param code=3
@@ -24,7 +24,7 @@ rgain0 gain0_source gain0 200
 xpreset low low low low low low vbp vctrl vdd 0 tda_preset
 xloop ref fb low high low low vbn vctrl vdd 0 tda_loop
 xcomparator sfb sref srefb cmp cmpb vdd 0 tda_saff
-xcore ina inb clk high high vctrl vgain vref vbp outa outb ref fb sref srefb sfb vdd 0 tda_core
+xcore ina inb clk high high vctrl vgain vref vbp vcascode outa outb ref fb sref srefb sfb vdd 0 tda_amplifier
 cwire_vctrl vctrl 0 20f
 
 * two flip-flop inputs on each output

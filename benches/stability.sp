@@ -29,7 +29,7 @@ xbuffer2 code2a 0 0 vdd vdd n2 sky130_fd_sc_hd__buf_2
 
 * bias and DACs, loops broken at the amplifier outputs
 xbias ibias low vbp vbn vleg vdd 0 tda_bias
-xgain n2 n1 n0 low vleg vgain vgaindrive vref vrefdrive vdd 0 tda_gain_dac
+xgain n2 n1 n0 low vleg vgain vgaindrive vref vrefdrive vcascode vdd 0 tda_gain_dac
 vprobegain vgain vgaindrive dc 0 ac 0
 iprobegain 0 vgain dc 0 ac 0
 vprobereference vref vrefdrive dc 0 ac 0
@@ -37,7 +37,7 @@ iprobereference 0 vref dc 0 ac 0
 
 * Core as the DACs' and the pump's load: idle halves (inputs and CLK low), their
 * starve gates on VGAIN, VREF and VCTRL
-xcore low low low high high vctrl vgain vref vbp outa outb ref fb sref srefb sfb vdd 0 tda_core
+xcore low low low high high vctrl vgain vref vbp vcascode outa outb ref fb sref srefb sfb vdd 0 tda_amplifier
 xfa1 0 outa 0 0 vdd vdd qa1 sky130_fd_sc_hd__dfxtp_1
 xfb1 0 outb 0 0 vdd vdd qb1 sky130_fd_sc_hd__dfxtp_1
 

@@ -1,4 +1,4 @@
-* tda_core: edge buffers, both-high edge, clamp bias and output buffers around the half cells
+* tda_core: edge buffers, both-high edge, cascode bias and output buffers around the half cells
 
 
 * Edge buffer: early tap for the precharge, then a true and complement pair.
@@ -47,7 +47,7 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 W={WP} L=0.15 ad={WP*0.29} as={WP*0.29} p
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={WN} L=0.15 ad={WN*0.29} as={WN*0.29} pd={2*WN+0.58} ps={2*WN+0.58}
 .ends tda_inv
 
-.subckt tda_core INA INB CLK LAUNCH ON VCTRL VGAIN VREF VBP OUTA OUTB REF FB SREF SREFB SFB VDD VSS
+.subckt tda_core INA INB CLK LAUNCH VBP TA CA TB CB TAB TL CL PREA PREB PREL VCASCODE OA OB OC OD OUTA OUTB REF FB SREF SREFB SFB VDD VSS
 
 * edge buffers
 XEA INA PREA TA CA VDD VSS tda_edge
@@ -78,9 +78,6 @@ XCBC VCASCODE VSS sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
 
 * both inputs high
 XAB TA TB TAB VDD VSS tda_both
-* the four half cells
-XHALVES TA CA TB CB TAB TL CL PREA PREB PREL ON VCTRL VGAIN VREF VCASCODE OA OB OC OD VDD VSS tda_halves
-
 * output drivers, each into two flip-flop inputs
 XOA OA OUTA VDD VSS tda_inv WP=4 WN=2
 XOB OB OUTB VDD VSS tda_inv WP=4 WN=2

@@ -18,14 +18,15 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.5 ad=0.1885 as=0.1885 pd=1.88 
 * Regulated diode. SUM takes the leg current; OUT is the diode gate with the starve
 * gates; DRIVE is the amplifier output, joined to OUT one level up (the stability
 * bench breaks the loop there). TAIL sets the amplifier current in bias units.
-.subckt tda_dac_diode SUM OUT DRIVE SLEEP VLEG VDD VSS TAIL=2
+.subckt tda_dac_diode SUM OUT DRIVE SLEEP VLEG VCASCODE VDD VSS TAIL=2
 
-* Full-size copies of the core's dump path (outer device, then inner pair), at the
-* same current as the starve group, so DRAIN sits at the starve drain voltage at
-* every code and corner. SUM stays within a threshold of VDD, which keeps the
-* outer copy saturated as its original, whose drain is at VDD.
+* Full-size copies of the core's path above an In starve group (dump device, inner
+* pair, cascode on VCASCODE), at the group's current, so DRAIN sits at the starve
+* drain voltage at every code and corner. SUM stays within a threshold of VDD, which
+* keeps the dump copy saturated as its original, whose drain is at VDD.
 XDO SUM VDD MIDDLE VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDI MIDDLE VDD DRAIN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDI MIDDLE VDD UPPER VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDK UPPER VCASCODE DRAIN VSS sky130_fd_pr__nfet_01v8 W=16 L=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Diode: four starve units in parallel at the starve group's current, a 1:1 copy of
 * the group it feeds. 80 um2 holds the diode term of the gain sigma to 0.24% at
@@ -84,7 +85,7 @@ XCB OUT VSS sky130_fd_pr__cap_mim_m3_1 W=15.8 L=15.8
 XZ OUT SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tda_dac_diode
 
-.subckt tda_gain_dac N2 N1 N0 SLEEP VLEG VGAIN VGAIN_DRIVE VREF VREF_DRIVE VDD VSS
+.subckt tda_gain_dac N2 N1 N0 SLEEP VLEG VGAIN VGAIN_DRIVE VREF VREF_DRIVE VCASCODE VDD VSS
 
 * Thermometer decode: gain leg k runs into SUMG while n >= k, otherwise into VSS.
 * Five unit legs instead of 1, 2 and 4 units, so two legs fewer (40 uA) run all the
@@ -146,6 +147,6 @@ XSRB SUMR SLEEP LEGRB LEGRB sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd
 
 * Regulated diodes. The reference amplifier runs at a quarter of the current: its
 * code never changes, so it only has to hold VREF.
-XGAIN SUMG VGAIN VGAIN_DRIVE SLEEP VLEG VDD VSS tda_dac_diode TAIL=4
-XREFERENCE SUMR VREF VREF_DRIVE SLEEP VLEG VDD VSS tda_dac_diode TAIL=1
+XGAIN SUMG VGAIN VGAIN_DRIVE SLEEP VLEG VCASCODE VDD VSS tda_dac_diode TAIL=4
+XREFERENCE SUMR VREF VREF_DRIVE SLEEP VLEG VCASCODE VDD VSS tda_dac_diode TAIL=1
 .ends tda_gain_dac

@@ -101,6 +101,7 @@ FIXTURE = """offset sensitivity of {device}
 .include {corner}
 .include {core}
 .include {halves}
+.include {top}
 .include {kit}/dfxtp_1.spice
 .param probe=0
 
@@ -123,7 +124,7 @@ VINB inb0 0 PULSE(0 {{vdd}} 2n 60p 60p 4n 10n)
 RINA ina0 ina 200
 RINB inb0 inb 200
 VCLK clk 0 PULSE(0 {{vdd}} 2n 60p 60p 4n 10n)
-XDUT ina inb clk vdd vdd vctrl vgain vref vbp outa outb ref fb sref srefb sfb vdd 0 tda_core
+XDUT ina inb clk vdd vdd vctrl vgain vref vbp vcascode outa outb ref fb sref srefb sfb vdd 0 tda_amplifier
 XFA1 0 outa 0 0 vdd vdd qa1 sky130_fd_sc_hd__dfxtp_1
 XFA2 0 outa 0 0 vdd vdd qa2 sky130_fd_sc_hd__dfxtp_1
 XFB1 0 outb 0 0 vdd vdd qb1 sky130_fd_sc_hd__dfxtp_1
@@ -196,7 +197,7 @@ def main():
                 probed = re.sub(r"^(XEA .*) tda_edge$", r"\1 tda_edge_probe", probed, count=1, flags=re.M)
                 (folder / "core.spice").write_text(probed)
                 (folder / "halves.spice").write_text(halves_text)
-            deck = FIXTURE.format(device=key, corner=corner, core=folder / "core.spice", halves=folder / "halves.spice",
+            deck = FIXTURE.format(device=key, corner=corner, core=folder / "core.spice", halves=folder / "halves.spice", top=ROOT / "design" / "tda_top.spice",
                                   kit=kit, high=shift, low=-shift)
             jobs.append((key, folder, deck))
             devices.append((key, group, model, parameters, shift))

@@ -2,6 +2,7 @@ core transfer near zero input: dTout against dTin at codes 1, 3 and 5
 .include corner.spice
 .include ../../design/tda_core.spice
 .include ../../design/tda_halves.spice
+.include ../../design/tda_top.spice
 .param ncode=3 dlya=0 dlyb=0 shift=0
 
 VDD vdd 0 {vdd}
@@ -27,7 +28,7 @@ RINA ina0 ina 200
 RINB inb0 inb 200
 VCLK clk 0 PULSE(0 {vdd} 2n 60p 60p 4n 10n)
 
-XDUT ina inb clk vdd vdd vctrl vgain vref vbp outa outb ref fb sref srefb sfb vdd 0 tda_core
+XDUT ina inb clk vdd vdd vctrl vgain vref vbp vcascode outa outb ref fb sref srefb sfb vdd 0 tda_amplifier
 
 * two flip-flop inputs on each output
 XFA1 0 outa 0 0 vdd vdd qa1 sky130_fd_sc_hd__dfxtp_1

@@ -2,6 +2,7 @@
 .include corner.spice
 .include ../../design/tda_bias.spice
 .include ../../design/tda_gain_dac.spice
+.include ../../design/tda_core.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Gear integration: the trapezoidal rule rings on the currents read through the
@@ -37,27 +38,31 @@ XBN2 n2a 0 0 vdd vdd n2 sky130_fd_sc_hd__buf_2
 XBSL sleepa 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 
 XBIAS ibias sleep vbp vbn vleg vddbias 0 tda_bias
-XDAC n2 n1 n0 sleep vleg vgain vgain vref vref vdddac 0 tda_gain_dac
+XDAC n2 n1 n0 sleep vleg vgain vgain vref vref vcascode vdddac 0 tda_gain_dac
 
-* VBP loads as in the macro: the preset's 23 leg units and the core's clamp leg
-XVBPLOAD vbpload vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 m=24
+* VBP loads as in the macro besides the core: the preset's 23 leg units
+XVBPLOAD vbpload vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 m=23
 RVBPLOAD vbpload 0 20k
 
-* Starve group copies: four units under a copy of the core's dump path, so that
-* their drains sit where the core's starve drains sit at each code and corner
-.subckt starve gate vdd vss
+* VCASCODE from the core's own cascode bias, its edges idle and its half outputs low
+XCORE 0 0 0 0 vbp ta ca tb cb tab tl cl prea preb prel vcascode 0 0 0 0 outa outb ref fb sref srefb sfb vdd 0 tda_core
+
+* Starve group copies: four units under a copy of the core's cascode and dump path,
+* so that their drains sit where the core's starve drains sit at each code and corner
+.subckt starve gate vcascode vdd vss
 VM vdd top 0
 XO top vdd middle vss sky130_fd_pr__nfet_01v8 W=4 L=0.3
-XI middle vdd drain vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XI middle vdd upper vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XK upper vcascode drain vss sky130_fd_pr__nfet_01v8 W=16 L=0.6
 XU1 drain gate vss vss sky130_fd_pr__nfet_01v8 W=5 L=4
 XU2 drain gate vss vss sky130_fd_pr__nfet_01v8 W=5 L=4
 XU3 drain gate vss vss sky130_fd_pr__nfet_01v8 W=5 L=4
 XU4 drain gate vss vss sky130_fd_pr__nfet_01v8 W=5 L=4
 .ends starve
 * VGAIN carries the A and B halves' groups, VREF replica D's
-XLOADA vgain vdd 0 starve
-XLOADB vgain vdd 0 starve
-XLOADD vref vdd 0 starve
+XLOADA vgain vcascode vdd 0 starve
+XLOADB vgain vcascode vdd 0 starve
+XLOADD vref vcascode vdd 0 starve
 CWIREG vgain 0 15f
 CWIRER vref 0 15f
 CWIREL vleg 0 20f

@@ -44,21 +44,22 @@ xbn0 n0_source 0 0 vdd vdd n0 sky130_fd_sc_hd__buf_2
 xbhigh high_source 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xblow low_source 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
-* bias, gain DAC at code n, reference DAC at code 2
-xbias ibias low vbp vbn vdd 0 tda_bias
-xgain n2 n1 n0 low vbp vgain vdd 0 tda_gain_dac
-xreference 0 vdd 0 low vbp vref vdd 0 tda_gain_dac
+* bias, gain DAC at code n and reference DAC at code 2 from one leg array
+xbias ibias low vbp vbn vleg vdd 0 tda_bias
+xgain n2 n1 n0 low vleg vgain vgain vref vref vcascode vdd 0 tda_gain_dac
 
 * replica loop and comparator; TRACK low leaves Vctrl on the loop capacitor
 xloop ref fb low track low low vbn vctrl vdd 0 tda_loop
 xcomparator sfb sref srefb cmp cmpb vdd 0 tda_saff
-xcore ina inb clk high high vctrl vgain vref vbp outa outb ref fb sref srefb sfb vdd 0 tda_core
+xcore ina inb clk high high vctrl vgain vref vbp vcascode outa outb ref fb sref srefb sfb vdd 0 tda_amplifier
 
 * wire loads of the long nets, as in tda_top
 cwire_vctrl vctrl 0 20f
 cwire_vgain vgain 0 15f
 cwire_vref vref 0 15f
 cwire_vbp vbp 0 20f
+cwire_vleg vleg 0 20f
+cwire_vcascode vcascode 0 20f
 
 * two flip-flop inputs on each output
 xfa1 0 outa 0 0 vdd vdd qa1 sky130_fd_sc_hd__dfxtp_1

@@ -2,6 +2,7 @@ replica C against D at equal current, in the real cycle
 .include corner.spice
 .include ../../design/tda_core.spice
 .include ../../design/tda_halves.spice
+.include ../../design/tda_top.spice
 
 VDD vdd 0 {vdd}
 
@@ -30,7 +31,7 @@ RCLK clk0 clk 200
 RINA ina0 ina 200
 RINB inb0 inb 200
 
-XDUT ina inb clk vdd vdd vctrl vgain vref vbp outa outb ref fb sref srefb sfb vdd 0 tda_core
+XDUT ina inb clk vdd vdd vctrl vgain vref vbp vcascode outa outb ref fb sref srefb sfb vdd 0 tda_amplifier
 
 * two flip-flop inputs on each output
 XFA1 0 outa 0 0 vdd vdd qa1 sky130_fd_sc_hd__dfxtp_1

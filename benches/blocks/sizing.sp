@@ -2,6 +2,7 @@ sizing: gm/ID of the starve unit and the half cell's delay against current
 .include corner.spice
 .include ../../design/tda_core.spice
 .include ../../design/tda_halves.spice
+.include ../../design/tda_top.spice
 .param unit=10u
 
 VDD vdd 0 {vdd}
@@ -19,7 +20,7 @@ XDCF dcf vdd 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
 CVC vctrl 0 3p
 VINA ina0 0 PULSE(0 {vdd} 2n 60p 60p 11n 30n)
 RINA ina0 ina 200
-XDUT ina ina 0 vdd vdd vctrl 0 0 vbp outa outb ref fb sref srefb sfb vdd 0 tda_core
+XDUT ina ina 0 vdd vdd vctrl 0 0 vbp vcascode outa outb ref fb sref srefb sfb vdd 0 tda_amplifier
 
 .control
 set num_threads=1

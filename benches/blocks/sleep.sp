@@ -50,12 +50,12 @@ xp0 0 0 0 vdd_control vdd_control p0 sky130_fd_sc_hd__buf_2
 
 * the blocks as tda_top connects them
 xbias ibias sleep vbp vbn vleg vdd_bias 0 tda_bias
-xgain n2 n1 n0 sleep vleg vgain vgain vref vref vdd_gain 0 tda_gain_dac
+xgain n2 n1 n0 sleep vleg vgain vgain vref vref vcascode vdd_gain 0 tda_gain_dac
 cwire_vleg vleg 0 20f
 xpreset p3 p2 p1 p0 connect sleep vbp vctrl vdd_preset 0 tda_preset
 xloop ref fb clear track discharge sleep vbn vctrl vdd_loop 0 tda_loop
 xcomparator sfb sref srefb cmp cmpb vdd_comparator 0 tda_saff
-xcore ina inb clk launch on vctrl vgain vref vbp outa outb ref fb sref srefb sfb vdd_core 0 tda_core
+xcore ina inb clk launch on vctrl vgain vref vbp vcascode outa outb ref fb sref srefb sfb vdd_core 0 tda_amplifier
 cwire_vctrl vctrl 0 20f
 
 * two flip-flop inputs on each output, on the bench's supply
