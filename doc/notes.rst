@@ -80,6 +80,46 @@ to 4.19% at ff (whole circuit, CI runs of f691859 and 3e12f4f). At ff the curren
 In/Ic reads about 6% high at codes 2 to 5 and 4% low at code 1. Cause not found yet; the
 function row stays pending with these figures.
 
+**Starve drains followed X after a half fired.** The clamp held X near 0.35 V, and the
+outer and inner steering devices passed that level down to the starve drains, which fell
+from 0.78 to 0.33 V (tt) and left saturation at ff. The starve gates coupled it onto the
+biases: Vctrl stepped -1.65 mV when replica C fired and -3.15 mV more when A and B fired,
+and vref -3.2 mV when D fired (kicks bench, tt; -3.9, -7.0 and -7.4 mV at ff). The replica
+bench had missed it, because its 10 ns pulses precharged the halves before its samples.
+Fix: a cascode under each starve group (gate VCASCODE), and a fired stage on each half's
+output that adds a path to the dump, cuts the X side one stage later and then pulls X
+down. Every step left after a firing is now under 0.05 mV at every corner (kicks bench).
+
+**Cutting the X side before the dump path was on starved the cascode's drain** for about
+150 ps at ss, and the starve drain fell 30 mV. Fix: make before break, with the cut one
+stage after FIRED.
+
+**A shared VCASCODE carried kicks from one half to another** (6.5 mV with a 0.5 pF
+bypass, kicks bench, ss). Fix: a 3 pF bypass.
+
+**A series switch in the inner X branch cost 9% of gain at code 1.** Fix: the cut is made
+at the outer device's gate instead.
+
+**At code 5 the In cascode reached its knee.** With the Ic cascode's W=8 at 100 uA, the In
+starve drain fell to 0.26 V and the core bench read 5.5% low at code 5. Fix: the In
+cascode is W=16. At ss and code 5 the common node still sits near the knee, and vgain moves
+0.30 mV during a ramp (kicks bench), over the 0.1 mV budget; not mended yet.
+
+**The core bench's local slope was noise.** With the default 10 ps step, dTout at +2 ps
+spread over 1 ps as both inputs moved together by 0 to 5 ps, so a local slope over a few
+ps meant nothing. Fix: a 4 ps largest step; the spread is now 0.04 ps (tt), which the
+bench prints as resolution_ps.
+
+**Splitting every device of the halves between the two tiers cost 9% of gain.** The wiring
+of CA and CB (37 fF), TAB (35 fF) and the dump nodes (45 fF) crossed the channel; amplify at
+tt read -9.0% on the extracted halves. Fix: only the starve groups are split between the
+tiers; each half's steering, dump and threshold devices stay in one column, A and B (and C
+and D) as mirror images.
+
+**Replica C and D differed by 28 to 55 ps in the first drawings.** Their two paths had
+different trunk places, and the middle nodes move 5 to 8 ps per fF. Fix: D is drawn with
+its paths exchanged and mirrored, and the middle nodes stay within one column.
+
 Bias and digitally controlled currents
 ---------------------------------------
 
@@ -111,6 +151,39 @@ takes its charge back, and the diode-side device opens tens of ns later. The ste
 **The preset switch was too small at the slow corner** (W=8, L=0.5 took 154 ns and never
 finished the code-15 step) or leaked too much when wide. Fix: 10/0.5 on the VCTRL side and
 40/1 on the diode side, 117 ns at the slow corner.
+
+**A diode at the leg current could not settle.** A 2 by 2 diode at 5 uA had a gm of 54 uS
+on about 2 pF of vgain, and the trial loop had a negative phase margin. Fix: four starve
+units in parallel at the starve group's current, a 1:1 copy of the group, with four times
+the gm; it costs 0.24 mW.
+
+**The first probe point gave meaningless phase margins.** The DAC's amplifier does not
+invert, so the compensation capacitor closes a positive loop around it, and a break at
+the diode gate left that loop inside. Fix: the loop is broken at the amplifier output,
+through which both loops pass (port pair VGAIN_DRIVE and VGAIN, joined in tda_top).
+
+**The DAC's margin was 40 degrees at ff and code 1 in sign-off, 49 in the block bench.**
+The block benches then used nominal resistors and capacitors at ff, and sign-off's ff
+corner has both low. Fix: a degenerated input pair with a 20 uA tail, 1:1 mirrors and a
+12 kohm zero resistor (59.6 degrees). The block benches' ss and ff now carry the same
+resistor and capacitor corners as sign-off.
+
+**The leg sinks read 9% low at ss**, working at 0.13 V while their reference sat at its own
+VGS. Fix: wide sinks and a diode cascoded to VLEG.
+
+**The DAC's sleep current was 37 nA at tt**: the amplifier's bias node decayed slowly and
+the wide tail leaked. Fix: the bias node is pulled to VSS in sleep (2.9 nA at ff).
+
+**The diode drains sat 0.5 V above the starve drains once the starves were cascoded.**
+Fix: the diode's drain copy now includes the In cascode on VCASCODE; the diode drain is
+0.17 mV from a starve copy's (dac bench, tt).
+
+**A code change could not settle within 120 ns at ff.** From code 1 to 5 the gain DAC
+takes 139 ns to reach 0.3% (dac bench, ff): the code step saturates the amplifier through
+the compensation capacitor. Slower steering edges only delayed the change, a larger zero
+resistor cost margin at code 5, and compensation into the diode drain was unstable. Fix:
+the logic holds READY low for the cycle after a new code is accepted, so the first pair
+after a change (120 ns) is not a calibrated one, and the next (320 ns) is.
 
 Control logic
 -------------

@@ -52,6 +52,8 @@ end
 let codes = vector(3)
 compose codes values 1 3 5
 let outputs = vector(57)
+let currents_ic = vector(3)
+let currents_in = vector(3)
 let failures = 0
 * made before the first run, so that they stay visible from every run's plot
 let worst_spread = 0
@@ -72,6 +74,10 @@ foreach n 1 3 5
     alterparam dlya = $&da
     alterparam dlyb = $&db
     reset
+    save all @m.xdut.xhalves.xa.xic1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xhalves.xa.xic2.msky130_fd_pr__nfet_01v8[id]
+    + @m.xdut.xhalves.xa.xic3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xhalves.xa.xic4.msky130_fd_pr__nfet_01v8[id]
+    + @m.xdut.xhalves.xa.xnc1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xhalves.xa.xnc2.msky130_fd_pr__nfet_01v8[id]
+    + @m.xdut.xhalves.xa.xnc3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xhalves.xa.xnc4.msky130_fd_pr__nfet_01v8[id]
     tran 10p 7n 0 4p
     let half = vdd/2
     let edge.outa = -1
@@ -83,6 +89,15 @@ foreach n 1 3 5
     if edge.outa < 0 or edge.outb < 0
       echo "error: code $n input $&j: an output edge was not found"
       let failures = failures + 1
+    end
+    * DC currents of half A's starve groups before the edges, where the ramp will see them
+    if j = 0
+      let group.ic = @m.xdut.xhalves.xa.xic1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xhalves.xa.xic2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xhalves.xa.xic3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xhalves.xa.xic4.msky130_fd_pr__nfet_01v8[id]
+      let group.in = @m.xdut.xhalves.xa.xnc1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xhalves.xa.xnc2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xhalves.xa.xnc3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xhalves.xa.xnc4.msky130_fd_pr__nfet_01v8[id]
+      meas tran current.ic find group.ic at=1.9n
+      meas tran current.in find group.in at=1.9n
+      let currents_ic[k/19] = current.ic
+      let currents_in[k/19] = current.in
     end
     let din = (edge.inb - edge.ina)*1e12
     let dout = (edge.outb - edge.outa)*1e12
@@ -116,6 +131,21 @@ foreach n 1 3 5
   echo "gain_error_pct_code$n = $&error"
   echo "step_ps_code$n = $&step"
   echo "local_slope_error_pct_code$n = $&local_error"
+  * Gain terms. A slope and a step fitted together give the conversion against
+  * 1 + In/Ic of the DC currents; the plain slope less that slope is what the step adds
+  * to a least-squares gain over these inputs, as in the whole-circuit benches.
+  let sxs = 0
+  let sys = 0
+  foreach j 0 1 2 3 15 16 17 18
+    let sxs = sxs + abs(inputs[$j])
+    let sys = sys + inputs[$j]/abs(inputs[$j])*outputs[k+$j]
+  end
+  let pure = (8*sxy - sxs*sys)/(8*sxx - sxs*sxs)
+  let ideal = 1 + currents_in[k/19]/currents_ic[k/19]
+  let conversion = (pure/ideal - 1)*100
+  let step_term = (slope - pure)/g*100
+  echo "conversion_term_pct_code$n = $&conversion"
+  echo "step_term_pct_code$n = $&step_term"
   let k = k + 19
 end
 * Timing resolution of this bench: the spread of dTout for one input when both input
