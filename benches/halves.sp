@@ -14,11 +14,18 @@ CVG vgain 0 0.5p
 IVR vdd vref 10u
 XDR vref vref 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
 CVR vref 0 0.5p
-* clamp bias as in tda_core: a leg unit into two diodes
-ICB vdd vcb 5u
-XCD2 vcb vcb vcm 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCD1 vcm vcm 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-CCB vcb 0 50f
+* cascode bias as in tda_core: four leg units into a half-width copy of the Ic
+* cascode over a long triode device, with its 3 pF bypass
+IBP vbp 0 5u
+XBPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBP1 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBP2 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBP3 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBP4 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBK vcas vcas cfoot 0 sky130_fd_pr__nfet_01v8 W=4 L=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBT1 cfoot vcas 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCBT2 cfoot vcas 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=1.2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCBC vcas 0 sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
 
 * CLK launches the replicas at 2 ns; INA and INB rise together at 22 ns, code 3
 VCLK clk0 0 PULSE(0 {vdd} 2n 60p 60p 10n 100n)
@@ -32,9 +39,9 @@ RINB inb0 inb 200
 XEA ina prea ta ca vdd 0 tda_edge
 XEB inb preb tb cb vdd 0 tda_edge
 XEL clk prel tl cl vdd 0 tda_edge
-XAB ta tb tab cab vdd 0 tda_both
+XAB ta tb tab vdd 0 tda_both
 
-XDUT ta ca tb cb tab cab tl cl prea preb prel vdd vctrl vgain vref vcb oa ob oc od vdd 0 tda_halves
+XDUT ta ca tb cb tab tl cl prea preb prel vdd vctrl vgain vref vcas oa ob oc od vdd 0 tda_halves
 
 * each output loaded by its buffers in tda_core
 XOA oa outa vdd 0 tda_inv WP=4 WN=2

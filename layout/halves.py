@@ -8,7 +8,7 @@ metal2 track in the channel between the two tiers. Every device terminal reaches
 net's trunk by a metal2 stub; nothing else is routed.
 
 When tda_half gains a device, name it in PLAN; a new net takes a place in TRUNKS, and a
-new net that joins columns a track in TRACKS. The script
+new net that joins columns a track in TRACKS or TOP_TRACKS. The script
 stops and names whatever is missing.
 """
 import os
@@ -27,16 +27,34 @@ MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tec
 # split into two parallel devices of half the width. tap and ntap are substrate and
 # well tap rows. Only the starve groups and their footers are split between the
 # tiers: every other node stays in one column, where its wiring is short (the steering
-# edges, dump nodes and middle nodes set the gain; see the layout notes).
+# edges, dump nodes and middle nodes set the gain; see the layout notes). The cascodes
+# sit between the inner pairs and the starve groups, so that IQ and NQ stay short.
+# Keep an ntap or tap within 15 um of every diffusion (LU.2, LU.3): a row of W=4 is
+# 5.3 um high, and the cascode rows get a tap each.
 PLAN = """
 ntap
 O1P |
 PR  |
 O2P |
+O3P |
+O5P |
+ntap
+IGP1 |
+IGP2 |
+ntap
+NGP1 |
+NGP2 |
 tap
 O1N |
-CL  |
 O2N |
+O3N |
+O5N |
+PD  |
+tap
+IGN1 |
+IGN2 |
+NGN1 |
+NGN2 |
 tap
 IO1 |
 NO1 |
@@ -52,6 +70,12 @@ IP1 |
 NP1 |
 IP2 |
 NP2 |
+IR  |
+NR  |
+tap
+IK  |
+tap
+NK  |
 tap
 IC1 | NC3
 NC1 | IC3
@@ -79,48 +103,53 @@ CAPS = ["XA", "XB", "XC", "XD"]
 # and the bottom tier. Both tiers' trunks meet in the channel, so a place is taken by
 # at most one net that goes down (top) or up (bottom) into it; a net of one tier
 # only (X, Y1, ID, ND, the footers IF) shares its place with the other tier's.
-# X and the nodes of the two paths sit over the devices; the bias gates (ICG, NCG)
-# between VSS and VDD, away from every switching net.
+# X, the nodes of the two paths and the bias gates (ICG, NCG, VCASCODE) sit over the
+# devices. VCASCODE leaves downwards, through the starve rows to the channel, and the
+# fired stage's nets (FIRED, the outer gates, PULL) lie at the far side of the column:
+# neither crosses the rows where the other runs.
 TRUNKS = """
-X      ICG
-ICG    -
-IT     NCG
-NCG    -
-NT     -
-Y1     -
--      -
-IS     IF3
-ID     IF4
-VSS    -
--      VSS
-NS     -
-ND     -
-IF1    IS
-IF2    -
-ON     -
--      ON
--      NS
-VCLAMP -
-SC     -
-ST     -
-BT     -
-BC     -
-PRE    -
-OUT    -
-VDD    -
+X        ICG
+ICG      -
+IT       NCG
+NCG      -
+NT       -
+VCASCODE -
+IQ       -
+IS       IF3
+ID       IF4
+NQ       -
+VSS      VSS
+NS       -
+ND       -
+IF1      IS
+IF2      -
+ON       -
+Y1       ON
+PULL     NS
+SC       -
+ST       -
+BT       -
+IGATE    -
+IGM      -
+FIRED    -
+NGM      -
+NGATE    -
+PRE      -
+OUT      -
+VDD      -
 """
 # the current-starved path and the digital path: trunks drawn to the same length
-EQUAL_TRUNKS = [("IS", "NS"), ("IT", "NT"), ("ID", "ND")]
+EQUAL_TRUNKS = [("IS", "NS"), ("IQ", "NQ"), ("IT", "NT"), ("ID", "ND")]
 
 # Metal2 channel tracks between the tiers, from the top. Each pair that must match
 # (A with B, C's current-starved path with D's digital path) lies side by side
 # between quiet nets; the bias tracks lie below the quiet starve drains.
 SHIELD = "|"      # a VSS shield track
 TRACKS = ["|", "A.IS", "B.IS", "|", "C.IS", "D.NS", "|", "A.NS", "B.NS", "|", "C.NS", "D.IS", "|",
-          "ON", "VCTRL", "VGAIN", "VREF", "VSS"]
+          "ON", "VCTRL", "VGAIN", "VREF", "VCASCODE", "VSS"]
 # Metal2 channel tracks above the top tier, from the tier up: the edges shared by two
 # halves, then the rails; the capacitors' plates join the VSS track at the top.
-TOP_TRACKS = ["|", "TAB", "CAB", "|", "TL", "CL", "PREL", "|", "VCLAMP", "VDD", "VSS"]
+TOP_TRACKS = ["|", "TAB", "|", "TL", "CL", "PREL", "|", "VDD", "VSS"]
 # D is drawn with its two paths exchanged, so that its digital path is the mirror
 # image of C's current-starved path
 SWAPPED = ["D"]
@@ -146,6 +175,16 @@ NWELL_GAP = 1.4          # NMOS rows to the nwell band
 COLUMN_GAP = 0.6
 TAP_HEIGHT = 0.53
 GRID = 0.005
+# Devices narrower than NARROW take their source stub below the diffusion, clear of
+# the drain stub; their rows grow by the drop.
+NARROW = 1.0
+NARROW_DROP = 0.35
+FOOT = 0.15
+
+
+def foot(kind_):
+    """Room below a device's gate in its row."""
+    return FOOT + (NARROW_DROP + 0.2 if kind_[1] < NARROW and "cap_mim" not in kind_[0] else 0)
 
 
 # -- device list -------------------------------------------------------------
@@ -442,11 +481,11 @@ def main():
                 y -= ROW_GAP
                 continue
             entries = [(c, e) for c in members for e in columns[c] if e[0] == id(row)]
-            height = max(cells[e[3]]["gatecontact"][3] + 0.2 - cells[e[3]]["gate"][1] + 0.15 for c, e in entries)
+            height = max(cells[e[3]]["gatecontact"][3] + 0.2 - cells[e[3]]["gate"][1] + foot(e[3]) for c, e in entries)
             for column, (_, position, name, kind_, nets) in entries:
                 info = cells[kind_]
                 gate = info["gate"]
-                oy = y - height + 0.15 - gate[1]
+                oy = y - height + foot(kind_) - gate[1]
                 slot = position * (max_width + COLUMN_GAP)
                 if mirrored(column):
                     slot = widths[column] - COLUMN_GAP - max_width - slot
@@ -459,10 +498,12 @@ def main():
                 if mirrored(column):
                     left, right = right, left
                 terminals = [
-                    (source, left, gate[1] + oy + 0.23, False),
+                    (source, left, gate[1] + oy + (0.23 if foot(kind_) == FOOT else -NARROW_DROP), False),
                     (drain, right, gate[3] + oy - 0.23, False),
                     (gatenet, (gate[0] + gate[2]) / 2 + ox, info["gatecontact"][1] + oy + 0.13, True),
                 ]
+                if foot(kind_) != FOOT:
+                    drawing.rect("metal1", left - 0.13, gate[1] + oy - NARROW_DROP, left + 0.13, gate[1] + oy + 0.2)
                 for net, xs, ys, across in terminals:
                     xt = trunk_x(column, net)
                     drawing.via1(xs, ys, across)
