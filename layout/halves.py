@@ -28,22 +28,26 @@ MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tec
 # well tap rows. Only the starve groups and their footers are split between the
 # tiers: every other node stays in one column, where its wiring is short (the steering
 # edges, dump nodes and middle nodes set the gain; see the layout notes). The cascodes
-# sit between the inner pairs and the starve groups, so that IQ and NQ stay short.
+# sit between the inner pairs and the starve groups, so that IQ and NQ stay short. The
+# output stage lies on both sides of the well edge, so that Y1 and OUT stay short: with
+# the outer gates' rows between O1P and O2N, and Y1 and OUT at the column's far side,
+# tc read 2.24 ns against 2.04 ns (halves bench, extracted, tt).
 # Keep an ntap or tap within 15 um of every diffusion (LU.2, LU.3): a row of W=4 is
 # 5.3 um high, and the cascode rows get a tap each.
 PLAN = """
-ntap
-O1P |
-PR  |
-O2P |
-O3P |
-O5P |
 ntap
 IGP1 |
 IGP2 |
 ntap
 NGP1 |
 NGP2 |
+ntap
+O5P |
+O3P |
+PR  |
+ntap
+O2P |
+O1P |
 tap
 O1N |
 O2N |
@@ -106,37 +110,38 @@ CAPS = ["XA", "XB", "XC", "XD"]
 # X, the nodes of the two paths and the bias gates (ICG, NCG, VCASCODE) sit over the
 # devices. VCASCODE leaves downwards, through the starve rows to the channel, and the
 # fired stage's nets (FIRED, the outer gates, PULL) lie at the far side of the column:
-# neither crosses the rows where the other runs.
+# neither crosses the rows where the other runs. "A/B" puts two nets in one place, one
+# above the other: the output stage's nets take places over the devices, in line with
+# bias trunks that run only below them. The script stops if the two come near.
 TRUNKS = """
-X        ICG
-ICG      -
-IT       NCG
-NCG      -
-NT       -
-VCASCODE -
-IQ       -
-IS       IF3
-ID       IF4
-NQ       -
-VSS      VSS
-NS       -
-ND       -
-IF1      IS
-IF2      -
-ON       -
-Y1       ON
-PULL     NS
-SC       -
-ST       -
-BT       -
-IGATE    -
-IGM      -
-FIRED    -
-NGM      -
-NGATE    -
-PRE      -
-OUT      -
-VDD      -
+X            ICG
+ICG          -
+IT           NCG
+NCG/OUT      -
+NT           -
+VCASCODE/Y1  -
+IQ           -
+IS           IF3
+ID           IF4
+NQ           -
+VSS          VSS
+NS           -
+ND           -
+IF1          IS
+IF2          -
+ON           -
+-            ON
+PULL         NS
+SC           -
+ST           -
+BT           -
+IGATE        -
+IGM          -
+FIRED        -
+NGM          -
+NGATE        -
+PRE          -
+VDD          -
 """
 # the current-starved path and the digital path: trunks drawn to the same length
 EQUAL_TRUNKS = [("IS", "NS"), ("IQ", "NQ"), ("IT", "NT"), ("ID", "ND")]
@@ -417,23 +422,27 @@ def main():
 
     # trunks: a fixed place for each of tda_half's nets
     table = [line.split() for line in TRUNKS.strip().splitlines()]
-    column_nets = []
+    column_nets, places = [], []      # per column: its nets, and each net's place
     for (tier, slot), col in zip(slots_all, columns):
         if slot.startswith("dummy"):
-            order = ["VSS", "VDD"]
+            groups = [["VSS"], ["VDD"]]
         else:
-            local = [row[0 if tier == "top" else 1] for row in table]
-            local = [swap(n) if slot[0] in SWAPPED else n for n in local]
-            order = [None if n == "-" else net_of(slot[0], n, port_maps[slot[0]]) for n in local]
-            # a signal tied to a rail (C's BC is VDD) takes the rail's own place
-            order = [None if n in ("VSS", "VDD") and l not in ("VSS", "VDD") else n for n, l in zip(order, local)]
+            groups = []
+            for row in table:
+                local = [n for n in row[0 if tier == "top" else 1].split("/") if n != "-"]
+                local = [swap(n) if slot[0] in SWAPPED else n for n in local]
+                nets_ = [net_of(slot[0], n, port_maps[slot[0]]) for n in local]
+                # a signal tied to a rail (C's BT is VSS) takes the rail's own place
+                groups.append([n for n, l in zip(nets_, local) if not (n in ("VSS", "VDD") and l not in ("VSS", "VDD"))])
         rails = {"VSS", "VDD"} if any(r.get("tap") == "VDD" for r in tiers[tier != "top"][3]) else {"VSS"}
         nets = {n for e in col for n in e[4]} | rails
+        order = [n for g in groups for n in g]
         if nets - set(order):
             sys.exit(f"nets with no trunk in {slot}: {' '.join(sorted(nets - set(order)))}")
-        column_nets.append([n if n in nets else None for n in order])
+        column_nets.append([n for n in order if n in nets])
+        places.append(({n: i for i, g in enumerate(groups) for n in g if n in nets}, len(groups)))
     max_width = max(cells[k]["box"][2] - cells[k]["box"][0] for k in kinds)
-    widths = [max(len(nets) * TRUNK_PITCH, max_width) + COLUMN_GAP for nets in column_nets]
+    widths = [max(count * TRUNK_PITCH, max_width) + COLUMN_GAP for _, count in places]
     x0s = []
     for tier, slots, side, tier_rows in tiers:
         x = 0.0
@@ -447,7 +456,7 @@ def main():
         return slots_all[column][1].endswith("*")
 
     def trunk_x(column, net):
-        place = column_nets[column].index(net)
+        place = places[column][0][net]
         if mirrored(column):
             return x0s[column] + widths[column] - COLUMN_GAP - TRUNK_WIDTH / 2 - place * TRUNK_PITCH
         return x0s[column] + TRUNK_WIDTH / 2 + place * TRUNK_PITCH
@@ -548,9 +557,11 @@ def main():
     draw_tier("bottom", tiers[1][3], channel_top - len(middle) * TRACK_PITCH - 0.4)
     half_count = len(slots_all) // 2
     for column in range(half_count):
-        for top, bottom in zip(column_nets[column], column_nets[column + half_count]):
-            if top in middle_y and bottom in middle_y and top != bottom:
-                sys.exit(f"{top} and {bottom} share a trunk place in the channel: see TRUNKS")
+        for top in column_nets[column]:
+            for bottom in column_nets[column + half_count]:
+                if places[column][0][top] == places[column + half_count][0][bottom] and \
+                        top in middle_y and bottom in middle_y and top != bottom:
+                    sys.exit(f"{top} and {bottom} share a trunk place in the channel: see TRUNKS")
     spans = {}          # (track y, net) -> trunk places on it
     for (column, net) in list(reach):
         channels = [middle_y] + ([upper_y] if slots_all[column][0] == "top" else [])
@@ -616,6 +627,9 @@ def main():
         drawing.via2(xv, upper_y["VSS"])
         spans[(upper_y["VSS"], "VSS")].append(xv)
     for (column, net), (low, high) in reach.items():
+        for other, (low2, high2) in [(n, r) for (c, n), r in reach.items() if c == column and n != net]:
+            if places[column][0][other] == places[column][0][net] and low - 0.5 < high2 + 0.5 and low2 - 0.5 < high + 0.5:
+                sys.exit(f"{net} and {other} share a trunk place and overlap: see TRUNKS")
         xt = trunk_x(column, net)
         high = max(high, low + 0.4)       # metal3 area (met3.6)
         drawing.rect("metal3", xt - TRUNK_WIDTH / 2, low - 0.2, xt + TRUNK_WIDTH / 2, high + 0.2)
