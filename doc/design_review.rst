@@ -150,3 +150,71 @@ Second review
      - Serious
      - Not built yet: the model does not exist.
      - Listed in signoff/pending (model)
+
+Third review
+------------
+
+The third review read the first whole circuit, its benches and its CI figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 28 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and figure
+   * - 16
+     - After a half fired, X fell to the clamp and pulled its starve drains with it; the
+       starve gates stepped Vctrl by 1.6 and 3.0 mV and vref by 3 mV, and the steps lasted
+       through the next ramp.
+     - Serious
+     - A cascode under each starve group (VCASCODE), and a fired stage that turns both
+       currents to their dumps, then cuts the X side and pulls X down.
+     - Kicks bench (``make block-kicks``), real cycle and loads, schematic. The old cell
+       gave 2.17, 0.94 and 1.63 mV (Vctrl, vgain, vref, tt) and 4.40, 0.90, 0.94 mV (ff).
+       KICKS_ROW
+   * - 17
+     - The gain DACs' 8 um2 legs and single 20 um2 diodes gave a gain sigma of 0.7 to 1.1%.
+     - Serious
+     - One array of seven 56 um2 legs at gm/ID 5 for both DACs, each diode four starve
+       units at the starve current, legs opened in sleep while VLEG stays biased.
+     - DAC bench: gain sigma from the kit's threshold mismatch 0.23, 0.31 and 0.33% at
+       n = 1, 3 and 5 (tt, legs and diodes together). MISMATCH_ROW
+   * - 18
+     - The first pair after a code change was 18% (tt) to 19% (ff) off while READY was
+       high.
+     - Serious
+     - READY drops for the cycle after a new code is accepted; the gain DAC settles to
+       0.3% within 146 ns at every corner, inside the 320 ns to the next pair.
+     - Amplify bench, row code_change (first pairs with READY high that miss 3%), every
+       corner; logic bench (failures = 0); DAC bench: 119, 105 and 139 ns from code 1 to 5
+       (tt, ss, ff). CODE_CHANGE_ROW
+   * - 19
+     - The planned model fault could not fail a row, and the gain DAC's amplifier and the
+       pump's servo had no stability row.
+     - Serious
+     - Stability bench with Tian's probe at port pairs that tda_top joins; the model fault
+       is one unit off a DAC leg, built with the model.
+     - Stability bench, rows dac_stability and servo_stability: STABILITY_ROW. The
+       model fault is not built yet (listed in signoff/pending, model).
+   * - 20
+     - CI could not stay near 30 minutes with a separate 30-seed gain bench, the model
+       and the extracted halves.
+     - Serious
+     - The offset bench fits the gain on the same 30 seeds (row gain_mismatch); the
+       30-seed runs at other codes and the crossings are make targets.
+     - CI time in the README: CI_ROW
+   * - 21
+     - The power-down current counted the bench's own IBIAS source (10 of 14 uA).
+     - Minor
+     - Every bench feeds IBIAS from its own supply.
+     - Sleep bench, current by block (doc/analysis.rst): 4.6 uA at ff and 85 C, of which
+       2.5 uA in tda_core's short-channel buffers and 1.2 uA in the halves. PD_ROW
+   * - 22
+     - The reference DAC steered five idle legs (25 uA) to VSS all the time.
+     - Minor
+     - The reference keeps only its two legs, and the gain legs are a thermometer of five
+       units, so at most four legs (80 uA) are dumped.
+     - DAC bench: reference current 40.1 uA (tt)

@@ -30,9 +30,10 @@ GAIN = 2.5
 
 GROUPS = [
     ("Edge buffers", r"edge:"),
-    ("Starves and footers", r"half:X(IC|NC|IF)\d"),
+    ("Starves, footers and cascodes", r"half:X(IC|NC|IF)\d|half:X(IK|NK)$"),
     ("Steering pairs and dumps", r"half:X(IP|NP|IO|NO|ID|ND|IS|NS)"),
     ("CX and the devices on X", r"half:X(CX|PR)"),
+    ("Fired stage", r"half:X(IR|NR|IG|NG|PD|O3|O5)"),
     ("Threshold stage", r"half:XO"),
     ("Clamp", r"half:XCL"),
 ]

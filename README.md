@@ -16,35 +16,48 @@ inputs high" edge that is common to the two halves. The leading half therefore c
 Ic + In for the input interval longer than the lagging half, and the output edges cross
 the threshold G x dTin apart, with G = 1 + In/Ic.
 
+Every starve current runs all the time, through a cascode (gate VCASCODE) that holds its
+drain still. Once a half has fired, a stage on its output turns both currents to their
+dumps and pulls X down, so no starve drain moves after a firing either and nothing
+couples back onto Vctrl, VGAIN or VREF while another half is still ramping.
+
 Two replica halves, C (Ic alone) and D (two units of the digitally controlled current),
 fire on every CLK rise. A phase-frequency detector and charge pump move Vctrl until they
 fire together, so Ic equals two units and G = 1 + n/2 at every corner. At enable a 4-step
 SAR, guided by a StrongARM time comparator, presets Vctrl before the pump takes over.
+Both units come from one array of seven PMOS legs (five for the gain, two for the
+reference), each into a diode of four starve units that is held at the starve drains'
+potential.
 
 ```
  INA,INB ─► edge buffers ─► half A ◄── both-high edge ──► half B ─► output drivers ─► OUTA,OUTB
-                              ▲  VGAIN (n units)            ▲
-                              │ Vctrl                       │          tda_core
+                              ▲  VGAIN (n units)            ▲        tda_core (schematic) around
+                              │ Vctrl                       │        tda_halves (drawn)
  CLK ─► launch ─► replica C (Ic) ─┐   replica D (2 units, VREF) ─┐
  ─────────────────────────────────┼──────────────────────────────┼───────────────────────
                                   ▼                              ▼
                     tda_pfd ─► tda_cp (hold, discharge, Cloop) ─► Vctrl
                     tda_saff ─► tda_ctrl (SAR, handover, READY, power-down, gain decode)
- IBIAS ─► tda_bias ─► tda_gain_dac (n) ─► VGAIN      tda_preset (4 bits) ─► Vctrl
-                  └► tda_gain_dac (2) ─► VREF
+ IBIAS ─► tda_bias ─► tda_gain_dac (legs n, diode) ─► VGAIN   tda_preset (4 bits) ─► Vctrl
+              VLEG └► tda_gain_dac (legs 2, diode) ─► VREF
 ```
 
 | Block | File | Function |
 |---|---|---|
-| tda_core | design/tda_core.spice | Half cells A, B, C, D, edge buffers, both-high edge, drivers |
-| tda_bias | design/tda_bias.spice | IBIAS diode, leg gate VBP, bias gate VBN |
-| tda_gain_dac | design/tda_gain_dac.spice | Binary-weighted legs into an amplifier-closed diode (VGAIN, VREF) |
+| tda_halves | design/tda_halves.spice, layout/halves.py | Half cells A, B, C, D: starve groups and cascodes, steering pairs, dumps, fired stage, CX, threshold stage. Drawn in common centroid |
+| tda_core | design/tda_core.spice | Edge buffers, both-high edge, launch gate, cascode bias, output and replica drivers |
+| tda_bias | design/tda_bias.spice | IBIAS diode, leg gates VBP and VLEG, bias gate VBN |
+| tda_gain_dac | design/tda_gain_dac.spice | One leg array for VGAIN (code n) and VREF (code 2), each into an amplifier-regulated diode |
 | tda_preset | design/tda_preset.spice | 4-bit preset current into a copy of the starve devices |
 | tda_pfd | design/tda_pfd.spice | Tri-state phase-frequency detector |
-| tda_cp | design/tda_cp.spice | Charge pump, hold and discharge switches, 1 pF loop capacitor |
+| tda_cp | design/tda_cp.spice | Charge pump, dummy-node servo, hold and discharge switches, 1 pF loop capacitor |
 | tda_saff | design/tda_saff.spice | StrongARM time comparator with a NAND SR latch |
 | tda_ctrl | rtl/tda_ctrl.sv, design/tda_ctrl.spice | Control logic, run in ngspice through d_cosim and kit buffers |
-| tda_top | design/tda_top.spice | Connects the blocks |
+| tda_top | design/tda_top.spice | Connects the blocks; tda_amplifier joins tda_core and tda_halves, tda_loop the PFD and pump |
+
+tda_core and tda_halves are siblings inside tda_amplifier rather than parent and child, so
+that sign-off simulates the extracted halves beside the schematic buffers and still sees
+tda_core as a block of its own.
 
 ## Pins
 
@@ -55,7 +68,7 @@ SAR, guided by a StrongARM time comparator, presets Vctrl before the pump takes 
 | IBIAS | input | 10 uA sourced into the pin |
 | EN | input | Low powers down, resets the logic and discharges Cloop. Rising starts calibration |
 | PD | input | High powers down and holds Vctrl. Falling wakes without a SAR once calibrated, unless the sleep passed 1024 cycles |
-| GAIN[2:0] | input | Code n, accepted after two equal samples at CLK falls |
+| GAIN[2:0] | input | Code n, accepted after two equal samples at CLK falls. READY is low for the cycle after a new code is accepted, while the gain DAC settles |
 | INA, INB | input | Rising edge pair, 20 ns after CLK rises, low again at least 10 ns before the next rise |
 | OUTA, OUTB | output | Amplified edge pair |
 | READY | output | High while calibrated and tracking |
@@ -97,13 +110,23 @@ and doc/notes.rst.
 ## Use
 
 `make` runs the main job: the whole circuit at the typical corner (the amplify bench), and
-prints its figures. `make test` runs everything that CI runs: the build, the logic bench,
-the edge-timing tests and `signoff run` on every configuration in signoff/, then prints
-signoff/pending. Block benches run one at a time with `make block-NAME CORNER=tt|ss|ff`
-(core, replica, bias, dac, preset, pfd, cp, saff, hold, ctrl, sizing), `make sizing` rewrites
-doc/sizing_table.rst from the gm/ID and delay sweeps, and `make review` runs the two
-whole-circuit decks of the design review (power-down during the search, enable during
-power-down) once at typical.
+prints its figures. `make test` runs everything that CI runs: the build (the control
+logic, the drawn halves and the benches' stimulus), the logic bench, the Python tests and
+`signoff run` on every configuration in signoff/, then prints signoff/pending.
+
+| Target | What it runs |
+|---|---|
+| `make layout` | layout/halves.py: Magic's device generators, placed and wired, into build/layout/tda_halves.gds |
+| `make picture` | doc/layout_halves.png from that GDS |
+| `make block-NAME CORNER=...` | One block bench of benches/blocks at tt, ss, ff or a crossing: core, replica, kicks, terms, bias, dac, preset, pfd, cp, saff, hold, sleep, ctrl, sizing |
+| `make gain-terms CORNER=... [WHOLE=folder]` | Core, terms and kicks benches, then the gain-terms table of doc/analysis.rst |
+| `make -j6 crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges |
+| `make gain-mismatch` | The offset bench's 30 seeds at codes 1 and 5 at ff (MISMATCH_CORNER) |
+| `make sizing` | doc/sizing_table.rst from the gm/ID and delay sweeps |
+| `make review` | The two whole-circuit decks of the design review, once at typical |
+
+`python3 tools/offset_table.py --corner tt --write doc/offset_table.rst` rewrites the
+offset contribution table.
 
 The project needs the sign-off command `signoff`, which is installed on the machine and
 is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is
