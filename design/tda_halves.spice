@@ -3,7 +3,7 @@
 * Steered half cell. Both starve currents run all the time, each through a cascode
 * whose gate sits at VCASCODE, so that the starve drains stay at one voltage whatever
 * happens above it: the steering, the ramp of X down to the output threshold and the
-* firing (finding 16 of the design review). Above each cascode, the inner pair (ST,
+* firing. Above each cascode, the inner pair (ST,
 * SC) steers the current from its dump onto the middle node at the half's own edge.
 * The outer pair of the digitally controlled path turns In away from X once both
 * inputs are high (BT), so the leading half carries In from its own edge to the

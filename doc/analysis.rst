@@ -19,7 +19,82 @@ In(2) of D against Ic of A, each times n/(n + 2). The kicks bench gives the larg
 movement during a ramp, which is shown as a bound (times the starve's gm/ID), not added.
 ``make gain-terms CORNER=tt WHOLE=folder`` prints the table below from the benches' logs.
 
-GAIN_TERMS_TABLE
+Terms in % of gain, schematic, block benches of commit 7d1726e (core bench at tt, ss and
+ff; terms bench at codes 1 and 3, and 5 at tt), against the amplify bench on the schematic
+(``signoff sim ... --schematic``, same commit; its ss run did not finish within its
+60-minute limit while sharing the machine, so ss has no whole-circuit figure):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Conversion
+     - Step
+     - DAC
+     - Lock
+     - Sum
+     - Whole circuit
+   * - tt, 1
+     - 0.84
+     - -0.24
+     - 0.00
+     - 0.23
+     - 0.82
+     - 0.89
+   * - tt, 3
+     - 0.77
+     - 0.97
+     - 0.00
+     - 0.41
+     - 2.15
+     - 2.11
+   * - tt, 5
+     - -0.06
+     - 0.80
+     - 0.02
+     - 0.48
+     - 1.24
+     - 1.13
+   * - ss, 1
+     - 1.21
+     - 0.49
+     - 0.00
+     - 0.03
+     - 1.73
+     - not run
+   * - ss, 3
+     - 0.54
+     - 0.72
+     - 0.00
+     - 0.05
+     - 1.31
+     - not run
+   * - ff, 1
+     - -0.36
+     - -0.83
+     - -0.08
+     - 0.28
+     - -0.98
+     - -0.74
+   * - ff, 3
+     - 1.02
+     - 1.12
+     - -0.03
+     - 0.51
+     - 2.62
+     - 2.55
+
+Where the whole circuit was run, the sum agrees with it within 0.25%. The kicks, as a
+bound of gm/ID times the largest movement, are at most 0.1% at tt and ff. Against the budgets
+(conversion 0.5%, DAC 0.4%, lock 0.3%, step 1 ps), the DAC term is well inside, and the
+other three are not: the conversion reaches 1.2% (ss, code 1), the lock 0.5% (ff, code
+3) and the step 1.0 to 1.2 ps at codes 3 and 5. The lock term is the difference between
+replica C's Ic and replica D's In at lock (0.68% at tt, 0.85% at ff) while the two fire
+within 1 ps of each other: the two paths convert their currents into delay differently.
+The C path has the W=8 cascode and the D path the W=16 one, so their middle nodes differ;
+this is the suspected cause and has no bench of its own yet. With the drawn halves the
+whole circuit's worst code reads 1.71% (tt), 1.44% (ss) and 2.61% (ff, code 1), so the
+gain rows are met (signoff run of e048c11, extracted).
 
 Bias kicks
 ----------
@@ -30,12 +105,73 @@ that only coupling moves Vctrl. It prints the largest movement of each bias duri
 ramp, taken against its level just before that cycle's CLK rise, so that a step left by
 an earlier firing counts. Budget: 0.1 mV.
 
-KICKS_TABLE
+Largest movement over the ramps of four cycles, codes 3 and 5, in mV (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Vctrl
+     - vgain
+     - vref
+   * - First cut (clamp on X)
+     - tt
+     - 2.17
+     - 0.94
+     - 1.63
+   * - First cut
+     - ss
+     - 1.34
+     - 1.57
+     - 0.53
+   * - First cut
+     - ff
+     - 4.40
+     - 0.90
+     - 0.94
+   * - Cascoded, fired stage
+     - tt
+     - 0.020
+     - 0.065
+     - 0.013
+   * - Cascoded, fired stage
+     - ss
+     - 0.106
+     - 0.296
+     - 0.047
+   * - Cascoded, fired stage
+     - ff
+     - 0.023
+     - 0.051
+     - 0.010
+
+On the first cut the bench reproduced the review's case: Vctrl -1.65 mV after C fired
+and -3.15 mV more after A and B, vref -3.2 mV after D (tt). The figures of the present
+cell were taken before its In cascode was widened from W=8 to W=16. At ss the excess is
+at code 5 alone (code 3: 0.100, 0.049 and 0.047 mV): at 1.62 V and 100 uA the In
+cascode's common node sits near its knee, and the own-edge and cut transitions move it
+by tens of mV. A run with the extracted halves in place of the schematic (tt, a scratch
+copy of the bench) gave 0.039, 0.105 and 0.040 mV.
 
 Mismatch
 --------
 
-MISMATCH_TEXT
+The gain DAC's legs and diodes give a gain sigma of 0.23, 0.31 and 0.33% at n = 1, 3
+and 5 from the kit's threshold mismatch (dac bench, tt), inside the 0.25% budget for each
+of the two terms. The whole circuit gives much more. The offset bench, run on 30 fixed
+seeds at tt with the extracted halves (signoff run of e048c11), fits the gain at setting
+2.5 from four pairs once the loop has settled: mean 2.60%, sigma 1.43%, so mean plus and
+minus three sigma is -1.68 to 6.88% against the +-3% of the gain_mismatch row. The row is
+missed and listed in signoff/pending.
+
+The cause is not split yet. The suspected main term is the replica lock. Replica C and D
+fire together at lock, so any mismatch in their threshold stages or dump-tie switches
+becomes an Ic error of its delay share of tc. From the offset table below, the threshold
+stage's PMOS alone moves a half's output by about 13 ps sigma (0.44 ps/mV input-referred
+times 2.5, times 12 mV); between C and D that is about 19 ps, or 0.9% of the 2.04 ns of
+the drawn replica, and 0.55% of gain at code 3. The recorded run at codes 1 and 5 (make
+gain-mismatch) has not been run on this circuit.
 
 Offset contributions
 --------------------
@@ -51,7 +187,15 @@ the kit. Core bench fixture, schematic, tt:
 
 .. include:: offset_table.rst
 
-OFFSET_TEXT
+The sum, 10.9 ps, sits between the first cut's 30-seed figure (7.7 ps, schematic) and
+the present one (13.6 ps over 30 seeds, extracted halves, signoff run of e048c11). The
+largest terms are the threshold stage's input PMOS (W=4, L=0.15, 12 mV sigma: 5.3 ps)
+and the dump-tie switches XIS and XNS (W=1, L=0.15, 20 mV sigma: 3.0 and 3.5 ps), then
+the dump devices (1.0 and 1.2 ps). The starve groups, CX and the edge buffers are small.
+So the offset is set by small short-channel devices that were sized for speed and
+headroom, not by the starves as the first cut's notes assumed. The drawn halves' X
+wiring lengthens the ramp by 23%, which raises the whole. No design attempt was made on
+the offset in this issue; the row stays pending with this conclusion.
 
 Power-down current
 ------------------
@@ -61,7 +205,39 @@ with the control block's output buffers at the levels that power-down sets, CLK 
 and IBIAS from its own source, and averages each supply over 2 us of a transient at ff,
 1.98 V and 85 C (schematic).
 
-SLEEP_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Current (nA)
+   * - tda_core buffers and cascode bias
+     - 2526
+   * - tda_halves
+     - 1202
+   * - tda_loop (PFD and pump)
+     - 660
+   * - tda_saff
+     - 224
+   * - tda_ctrl output buffers
+     - 2.5
+   * - tda_gain_dac
+     - 0.73
+   * - tda_preset
+     - 0.25
+   * - tda_bias
+     - 0.05
+   * - Total
+     - 4616
+
+The split between tda_core and tda_halves comes from a scratch copy of the bench in which
+tda_amplifier gives the halves their own supply; the committed bench reads them together
+(3729 nA). The wake bench reads 4.57 uA at the VDD pin (extracted halves, ff, 85 C). The
+current is leakage of short-channel logic: the edge, both-high, launch and output
+buffers of tda_core (W up to 6 um at L = 0.15 um), the fired and threshold stages of the
+halves, and the PFD and comparator. Sleep headers on those supplies, or long-channel
+devices where timing allows, are the cheap fixes that the table shows; the gain DAC and
+bias already use L = 0.5 um logic and are under 1 nA. None is applied yet: the row is a
+stretch row.
 
 Crossings
 ---------
@@ -71,4 +247,41 @@ and temperature ranges allow beyond the three sign-off corners: ff at 1.62 V and
 ss at -40 C with resistors and capacitors low, and ff at 85 C with them high. Results are
 in build/crossings.
 
-CROSSINGS_TEXT
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 1.62 V, 85 C
+     - ss, passives low
+     - ff, passives high
+   * - pfd: reset pulse (ps)
+     - 130
+     - 179
+     - 91
+   * - cp: static offset at Vctrl 0.6, 0.8, 1.0 V (ps)
+     - -2.1, 2.6, 3.8
+     - -87.8, 1.2, -5.9
+     - 3.8, -1.6, 4.1
+   * - saff: time offset (ps), resolve time (ps)
+     - -5.5, 334
+     - 3.1, 787
+     - -5.5, 229
+   * - hold: droop over 100 us (mV), step at track close (mV)
+     - 0.021, -0.11
+     - 0.004, 2.50
+     - 0.016, 0.47
+   * - preset: settle (ns), disconnect step (mV)
+     - 48, -0.23
+     - 111, -0.26
+     - 40, -0.02
+
+Every bench ran and every block worked (schematic, commit 8107934 for these blocks,
+whose circuits have not changed since). The comparator has no resistor or capacitor of
+the kit, so its passive crossings equal ss and ff. The pump's 88 ps static offset at
+Vctrl = 0.6 V with the passives low is the largest pump figure; where Vctrl locks at that
+crossing was not read, so whether it matters is not known. One
+figure stands out at a sign-off corner rather than a crossing: at ss (-40 C) the hold
+bench's Vctrl step when the hold switch closes at wake is 10.4 mV (2.5 mV with the
+passives low), which tracking must remove after a wake at -40 C. The wake row is set at
+85 C; the hold bench gives 0.48 mV at ff and 85 C, and was not run at ss and 85 C. The bias, gain DAC and replica benches have not run at the
+crossings since those blocks changed, and are listed in signoff/pending.

@@ -26,30 +26,30 @@ First review
        current is turned away by one both-high edge common to both halves, and every
        middle node starts at its working voltage.
      - Core bench (``make block-core``), codes 1, 3 and 5; gain_error and linearity rows
-     - Step 0.01, 1.44 and 2.35 ps at codes 1, 3 and 5, over the 1 ps aimed at; gain
-       +0.45%, +1.55%, +0.54% over +-25 to 100 ps (core bench, bias fixture). The local
-       slope between -1 and +1 ps is 9.8% high at code 3. Both are listed in
-       signoff/pending.
+     - Step -0.08, 0.93 and 1.05 ps at codes 1, 3 and 5; gain +0.90%, +1.57%, -2.02%
+       over +-25 to 100 ps (core bench, bias fixture, tt, schematic, 4 ps largest step,
+       resolution 0.045 ps). The local slope over -2 to +2 ps is 3.3% high at code 3.
+       Both are over their aims and listed in signoff/pending (core-local-slope).
    * - 2
      - Gating skew between two threshold crossings, 20 to 30 ps over corners.
      - Serious
      - Both halves start at their own edge and stop at the same both-high edge, so the
        skew of that edge cancels in the difference.
      - Core bench at tt, ss and ff
-     - tt as in row 1. ss (1.62 V, -40 C): gain +0.84%, +0.62%, +0.10% and step 0.28,
-       0.97, 1.78 ps at codes 1, 3 and 5. ff (1.98 V, 85 C): gain -0.96%, +1.78%,
-       +0.83% and step -0.48, 0.65, 0.96 ps
+     - tt as in row 1. ss (1.62 V, -40 C): gain +1.91%, +1.17%, -0.61% and step 0.26,
+       0.64, 1.01 ps at codes 1, 3 and 5. ff (1.98 V, 85 C): gain -0.77%, +1.81%,
+       -3.19% and step -0.39, 1.02, 1.19 ps (core bench, schematic)
    * - 3
      - Starve drains moving kick Vctrl, so a replica firing alone runs at another
        current than A and B firing together.
      - Serious
-     - Steering keeps the starve drains still until a half has fired, and a clamp holds X
-       near 0.5 V after firing, so no starve device leaves saturation.
-     - Replica bench (``make block-replica``): the Vctrl step across a replica firing and
-       across A and B firing together, Vctrl held on 1.02 pF; loop bench (lock residual)
-     - Vctrl step 0.0006 mV for the replicas and 0.0013 mV for A and B together (tt);
-       0.0003 and 0.0004 mV (ss), 0.008 and 0.003 mV (ff). Lock residual 1 ps (loop
-       bench, tt, before junction areas were added)
+     - A cascode holds every starve drain, and a fired stage turns the currents to
+       their dumps after a half fires (finding 16).
+     - Kicks bench (``make block-kicks``) in the real cycle, which replaced the replica
+       bench's short-pulse figures (those read 0.0006 mV where the whole circuit moved
+       1.6 mV); loop bench (lock residual)
+     - See finding 16. Lock residual 0 ps (tt), 1 ps (ss), 2 ps (ff), loop bench,
+       extracted halves, signoff run of e048c11
    * - 4
      - vgain and vref kicked by tens of mV per start.
      - Serious
@@ -66,14 +66,16 @@ First review
      - Separate, identical buffers for the PFD and the comparator on each replica, with a
        dummy for the comparator's complement input.
      - Replica bench (``make block-replica``): C against D at equal current
-     - C fires 0.38 ps after D (tt), -0.13 ps (ss), 0.72 ps (ff), on a 1.9 to 2.6 ns
-       replica delay: under 0.04% of the delay
+     - Replica bench in the real cycle (schematic): C against D -3.2 ps (tt), +4.7 ps
+       (ss), -0.3 ps (ff), 0.02 to 0.31% of tc. Halves bench on the extracted halves:
+       -9.2 ps (tt), -3.0 ps (ss), -6.3 ps (ff), up to 0.45% of tc
    * - 6
      - The gain budget used the whole 3% at setting 2.5.
      - Serious
      - Budget at the worst code, starves and DAC diodes from one L=4 unit.
-     - function and gain_error rows at every corner; 30-seed gain run
-     - See the results table in the README; the 30-seed gain run is not run yet
+     - function and gain_error rows at every corner; gain_mismatch row
+     - Worst code 1.71% (tt), 1.44% (ss), 2.61% (ff), extracted halves (README); the
+       gain over mismatch misses (finding 17)
    * - 7
      - PD before the first READY, or EN with PD high, woke into tracking uncalibrated.
      - Serious
@@ -142,9 +144,10 @@ Second review
    * - 14
      - The gain budget leaves no room for mismatch.
      - Serious
-     - Not fixed yet. The gain DAC's mismatch alone gave a ratio sigma near 1.5% in an
-       8-seed trial at tt, because each DAC has one diode unit and W=4, L=2 legs.
-     - Still open, listed in signoff/pending (gain mismatch run)
+     - The gain DAC was rebuilt for matching (finding 17), and a row of the project's own,
+       gain_mismatch, holds mean plus and minus three sigma of 30 seeds to +-3%.
+     - Offset bench, row gain_mismatch: -1.68 to 6.88% (tt, extracted halves), missed and
+       listed in signoff/pending; the DAC's own share is 0.31% sigma at code 3
    * - 15
      - The 200 start-up and wake records on the model are in no bench.
      - Serious
@@ -174,14 +177,18 @@ The third review read the first whole circuit, its benches and its CI figures.
        currents to their dumps, then cuts the X side and pulls X down.
      - Kicks bench (``make block-kicks``), real cycle and loads, schematic. The old cell
        gave 2.17, 0.94 and 1.63 mV (Vctrl, vgain, vref, tt) and 4.40, 0.90, 0.94 mV (ff).
-       KICKS_ROW
+       The new cell: 0.020, 0.065, 0.013 mV (tt); 0.023, 0.051, 0.010 mV (ff); 0.106,
+       0.296, 0.047 mV (ss, code 5), over the 0.1 mV budget and listed in signoff/pending
+       (bias-kicks). doc/analysis.rst, Bias kicks
    * - 17
      - The gain DACs' 8 um2 legs and single 20 um2 diodes gave a gain sigma of 0.7 to 1.1%.
      - Serious
      - One array of seven 56 um2 legs at gm/ID 5 for both DACs, each diode four starve
        units at the starve current, legs opened in sleep while VLEG stays biased.
      - DAC bench: gain sigma from the kit's threshold mismatch 0.23, 0.31 and 0.33% at
-       n = 1, 3 and 5 (tt, legs and diodes together). MISMATCH_ROW
+       n = 1, 3 and 5 (tt, legs and diodes together). Offset bench, row gain_mismatch (30 seeds, tt, extracted halves): -1.68 to
+       6.88%, missed, listed in signoff/pending with the suspected cause; the recorded run
+       at codes 1 and 5 (make gain-mismatch) is not run yet
    * - 18
      - The first pair after a code change was 18% (tt) to 19% (ff) off while READY was
        high.
@@ -190,14 +197,15 @@ The third review read the first whole circuit, its benches and its CI figures.
        0.3% within 146 ns at every corner, inside the 320 ns to the next pair.
      - Amplify bench, row code_change (first pairs with READY high that miss 3%), every
        corner; logic bench (failures = 0); DAC bench: 119, 105 and 139 ns from code 1 to 5
-       (tt, ss, ff). CODE_CHANGE_ROW
+       (tt, ss, ff). Row code_change met at every corner (signoff run of e048c11, extracted halves)
    * - 19
      - The planned model fault could not fail a row, and the gain DAC's amplifier and the
        pump's servo had no stability row.
      - Serious
      - Stability bench with Tian's probe at port pairs that tda_top joins; the model fault
        is one unit off a DAC leg, built with the model.
-     - Stability bench, rows dac_stability and servo_stability: STABILITY_ROW. The
+     - Stability bench, rows dac_stability and servo_stability: gain DAC 69.4, 85.4 and 55.8 degrees, pump servo 75.6, 75.7 and 74.8
+       degrees (tt, ss, ff, signoff run of e048c11). The
        model fault is not built yet (listed in signoff/pending, model).
    * - 20
      - CI could not stay near 30 minutes with a separate 30-seed gain bench, the model
@@ -205,13 +213,14 @@ The third review read the first whole circuit, its benches and its CI figures.
      - Serious
      - The offset bench fits the gain on the same 30 seeds (row gain_mismatch); the
        30-seed runs at other codes and the crossings are make targets.
-     - CI time in the README: CI_ROW
+     - CI time in the README: CI_TIME_PLACEHOLDER
    * - 21
      - The power-down current counted the bench's own IBIAS source (10 of 14 uA).
      - Minor
      - Every bench feeds IBIAS from its own supply.
      - Sleep bench, current by block (doc/analysis.rst): 4.6 uA at ff and 85 C, of which
-       2.5 uA in tda_core's short-channel buffers and 1.2 uA in the halves. PD_ROW
+       2.5 uA in tda_core's short-channel buffers and 1.2 uA in the halves. Wake bench at the VDD pin: 4.57 uA (ff, 85 C, extracted halves), against
+       the 1 uA stretch row
    * - 22
      - The reference DAC steered five idle legs (25 uA) to VSS all the time.
      - Minor

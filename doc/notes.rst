@@ -66,7 +66,10 @@ the likely main term. The row stays open in signoff/pending.
 ff than at tt), so the function, startup_gain and gain_error rows miss at ff and the gain
 after wake settles at 3.2% there. The core bench with a bias fixture gives about +2% at
 code 3 already, and the step at zero (1.6 to 2.2 ps at codes 3 and 5) inflates the
-least-squares slope. Not fixed yet.
+least-squares slope. The main cause was found later: the starve drains followed X after
+each firing and kicked the biases (the entry on still starve drains below). With that
+fixed and the gain DAC rebuilt, the worst code reads 1.71% (tt), 1.44% (ss) and 2.61% (ff,
+code 1), extracted halves, signoff run of e048c11.
 
 **The wake figures could not be read.** The first wake post script required an output edge
 in every pair after wake, but the amplifier is off for the first pairs, and the reader
@@ -77,8 +80,8 @@ output edge counts as not settled, and equal time points are kept.
 133 devices that had none (37 in the core: edge buffers, threshold stages, drivers and
 clamp bias; and every device of the bias, gain DAC and preset blocks) moved the worst gain error from 2.50% to 2.35% at tt, 1.54% to 1.07% at ss and 3.55%
 to 4.19% at ff (whole circuit, CI runs of f691859 and 3e12f4f). At ff the current ratio
-In/Ic reads about 6% high at codes 2 to 5 and 4% low at code 1. Cause not found yet; the
-function row stays pending with these figures.
+In/Ic reads about 6% high at codes 2 to 5 and 4% low at code 1. The kicks of finding 16
+(larger at ff) were the cause; see the entry on still starve drains.
 
 **Starve drains followed X after a half fired.** The clamp held X near 0.35 V, and the
 outer and inner steering devices passed that level down to the starve drains, which fell
@@ -184,6 +187,14 @@ the compensation capacitor. Slower steering edges only delayed the change, a lar
 resistor cost margin at code 5, and compensation into the diode drain was unstable. Fix:
 the logic holds READY low for the cycle after a new code is accepted, so the first pair
 after a change (120 ns) is not a calibrated one, and the next (320 ns) is.
+
+**Wake took 2.16 us at ss and 85 C, over its 2 us.** Vctrl holds through the sleep and is
+back within 0.2 mV of its level two cycles after wake, but the first tracking cycle
+steps it by -42 mV (ss) and -41 mV (ff), a phase error of about 1.4 ns, and the loop
+needs about seven cycles to pull it back (wake bench waveforms, signoff run of e048c11).
+The first cut had no such step (0.08 mV). A bias that has not recovered from sleep at
+that cycle is suspected: VCASCODE collapses in sleep, because its legs hang on VBP, which
+is pulled to VDD. Not yet confirmed or mended; the wake row stays pending.
 
 Control logic
 -------------

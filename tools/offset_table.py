@@ -133,24 +133,19 @@ XFB2 0 outb 0 0 vdd vdd qb2 sky130_fd_sc_hd__dfxtp_1
 .option reltol=1e-5
 .control
 set num_threads=1
-alterparam probe = {high}
-reset
-tran 5p 6n
-let half = vdd[0]/2
-meas tran toa when v(outa)=half rise=1
-meas tran tob when v(outb)=half rise=1
-let high_ps = (tob - toa)*1e12
-echo "high_ps = $&high_ps"
-alterparam probe = {low}
-reset
-tran 5p 6n
-let half = vdd[0]/2
-meas tran toa when v(outa)=half rise=1
-meas tran tob when v(outb)=half rise=1
-let low_ps = (tob - toa)*1e12
-echo "low_ps = $&low_ps"
-.endc
+{runs}.endc
 .end
+"""
+
+
+RUN = """alterparam probe = {value}
+reset
+tran 5p 6n
+let half = vdd[0]/2
+meas tran toa when v(outa)=half rise=1
+meas tran tob when v(outb)=half rise=1
+let interval = (tob - toa)*1e12
+echo "{name}_ps = $&interval"
 """
 
 
@@ -198,8 +193,9 @@ def main():
                 probed = re.sub(r"^(XEA .*) tda_edge$", r"\1 tda_edge_probe", probed, count=1, flags=re.M)
                 (folder / "core.spice").write_text(probed)
                 (folder / "halves.spice").write_text(halves_text)
-            deck = FIXTURE.format(device=key, corner=corner, core=folder / "core.spice", halves=folder / "halves.spice", top=ROOT / "design" / "tda_top.spice",
-                                  kit=kit, high=shift, low=-shift)
+            runs = "".join(RUN.format(value=value, name=name) for name, value in (("high", shift), ("low", -shift)))
+            deck = FIXTURE.format(device=key, corner=corner, core=folder / "core.spice", halves=folder / "halves.spice",
+                                  top=ROOT / "design" / "tda_top.spice", kit=kit, runs=runs)
             jobs.append((key, folder, deck))
             devices.append((key, group, model, parameters, shift))
 

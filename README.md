@@ -75,37 +75,53 @@ tda_core as a block of its own.
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet). They are from the CI run
-`signoff run signoff/tda.toml` of commit 3e12f4f on 2026-12-21, on a clean clone (its
-spec/table.md and the benches' printed figures). The corners are tt (1.8 V, 27 C), ss
-(1.62 V, -40 C) and ff (1.98 V, 85 C); wake and power-down are at 85 C.
+The whole-circuit figures come from `signoff run signoff/tda.toml` on commit e048c11 (the
+circuit of this release; later commits changed only the pending list, a fault patch's
+context and bench time-outs), with the four half cells simulated as their extracted
+layout (capacitance only) and every other block as its schematic. The corners are tt
+(1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C); wake and power-down are at 85 C.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| Gain error at setting 2.5 | at most 3% | 2.30% tt, 0.85% ss, 4.08% ff | schematic | missed at ff, pending (layout not drawn) |
-| Worst gain error over codes 0 to 7, typical | at most 3% | 2.35% (code 2) | schematic, tt | met |
-| Worst gain error over codes 0 to 7, every corner | at most 3% | 2.35% tt, 1.07% ss, 4.19% ff | schematic | missed at ff, pending |
-| Deviation from the best-fit line, +-100 ps | at most 2% | 0.17% | schematic, tt | met |
-| Input-referred offset, sigma of 30 seeds | at most 6 ps | 7.73 ps | schematic, tt | missed, pending |
-| Enable to READY | at most 10 us | 4.65 us | schematic, every corner | met |
-| Gain error in the first cycles after READY | at most 3% | 2.30% tt, 0.85% ss, 4.08% ff | schematic | missed at ff, pending |
-| Wake after 100 us of power-down | at most 2 us | 1.16 us ss; none at ff (gain settles at 3.7%) | schematic, 85 C | missed at ff, pending |
-| Replica loop, ratio of successive errors | 0 to 0.9 | 0.30 to 0.70 | schematic, every corner | met |
-| Active power | at most 1.5 mW | 1.21 mW (idle, no input pairs: 1.21 mW) | schematic, tt | met |
-| Power-down current (stretch) | at most 1 uA | 14.0 uA | schematic, ff 85 C | missed, gates nothing |
-| Model agreement, model linearity, logic bench, flow | | not built | | pending |
+| Row | Limit | Figure | Status |
+|---|---|---|---|
+| Gain error at setting 2.5 | at most 3% | 1.69% tt, 1.39% ss, 1.57% ff | met |
+| Worst gain error over codes 0 to 7, typical | at most 3% | 1.71% (code 6) | met |
+| Worst gain error over codes 0 to 7, every corner | at most 3% | 1.71% tt, 1.44% ss, 2.61% ff (code 1) | met |
+| Deviation from the best-fit line, +-100 ps | at most 2% | 0.093% (code 1) | met |
+| Input-referred offset, sigma of 30 seeds | at most 6 ps | 13.6 ps | missed, pending |
+| Enable to READY | at most 10 us | 4.65 to 4.66 us | met |
+| Gain error in the first cycles after READY | at most 3% | 1.69% tt, 1.39% ss, 1.57% ff | met |
+| Wake after 100 us of power-down | at most 2 us | 2.16 us ss, 1.96 us ff | missed at ss, pending |
+| Replica loop, ratio of successive errors | 0 to 0.9 | 0.26 ss to 0.66 ff | met |
+| Active power | at most 1.5 mW | 1.493 mW (idle 1.478 mW) | met, 0.5% margin |
+| Gain DAC amplifier, phase margin | at least 45 degrees | 55.8 ff to 85.4 ss | met |
+| Pump servo, phase margin | at least 45 degrees | 74.8 to 75.7 | met |
+| First pair after a code change with READY high, off by over 3% (own row) | 0 | 0 (READY low for the 5 changes of n; 1.59% for the 2 that keep n) | met |
+| Gain over mismatch at setting 2.5, mean +- 3 sigma of 30 seeds (own row) | -3 to +3% | -1.68 to 6.88% (mean 2.60%, sigma 1.43%) | missed, pending |
+| Power-down current (stretch) | at most 1 uA | 4.57 uA at ff | missed, gates nothing |
+| Model agreement, model linearity, logic bench, flow | | not built | pending |
 
 Gain error by code, in percent (amplify bench, same run):
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.28 | 0.40 | 2.35 | 2.30 | 1.97 | 1.72 | 2.28 | 2.28 |
-| ss | 0.88 | 0.65 | 1.07 | 0.85 | 0.71 | 0.73 | 0.83 | 0.84 |
-| ff | 4.07 | -1.42 | 2.99 | 4.08 | 4.16 | 4.19 | 4.07 | 4.08 |
+| tt | 1.68 | -0.96 | 1.30 | 1.69 | 1.62 | 1.64 | 1.71 | 1.68 |
+| ss | 1.38 | 0.77 | 1.35 | 1.39 | 1.44 | 1.34 | 1.38 | 1.37 |
+| ff | 1.56 | -2.61 | 0.65 | 1.57 | 1.71 | 1.80 | 1.62 | 1.56 |
 
-The planted fault (UP and DN swapped at the charge pump, tests/faults/pump_swapped.patch)
-was caught by the loop row in the same run. Block-bench figures are in doc/design_review.rst
-and doc/notes.rst.
+The drawn halves (signoff/tda_halves.toml, same run) pass DRC with no error in the kit's
+KLayout deck and in Magic's full rules, match the schematic in LVS, and meet their own
+row: replica C's current-starved delay is 2.04 ns (tt), 2.69 ns (ss) and 1.78 ns (ff),
+at least 0.9 ns. The cell is 91.4 by 276.7 um with 1832 fF of wiring; its planted fault
+(a missing via from X_C to its capacitor) fails LVS. Against the schematic, the wiring
+lengthens the delay by 23%, and replica C fires 9.2 ps before D at equal currents (tt),
+against 3.4 ps on the schematic.
+
+![tda_halves](doc/layout_halves.png)
+
+The split of the gain error into its terms, the bias kicks, the offset contributions,
+the power-down current by block and the crossings are in doc/analysis.rst; design
+failures and their fixes in doc/notes.rst; the review findings and the runs that cover
+them in doc/design_review.rst.
 
 ## Use
 
@@ -133,12 +149,8 @@ is not part of this repository. Its last line is the verdict, and only SIGNOFF P
 signed off. Rows and parts that are not met or not built yet are listed in signoff/pending
 with their reasons.
 
-Other tools come from the machine image: ngspice 45, Icarus Verilog 13 and the SKY130 kit
-under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI.
+Other tools come from the machine image: ngspice 45, Icarus Verilog 13, Magic (the layout
+script and, through signoff, DRC and extraction), Netgen, KLayout (DRC and the picture) and
+the SKY130 kit under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI.
 
-CI took 32 minutes (1933 s) on this machine's 8 cores in the clean-clone run of commit
-3e12f4f, and 34 minutes (2039 s) in that of commit ba1adc4, with the same figures. Sign-off
-simulation took 28.5 and 31 minutes of that; the amplify bench (22.4 us of circuit time at
-each of three corners, 26.5 to 31 minutes each with eight runs sharing the cores) is the
-longest. The planted fault took 2.7 to 3.7 minutes. A 2-core machine would need about
-three times as long.
+CI_TIME_PARAGRAPH
