@@ -21,14 +21,14 @@ XBSLEEP sleepa 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2
 XBIAS ibias sleep vbp vbn vleg vddbias 0 tda_bias
 
 * VBP loads as in the preset: leg unit and steering switch into a node about 0.7 V
-* below VDD. One leg is measured, 23 more (the preset's and the core's clamp leg)
-* load VBP.
+* below VDD. One leg is measured, 26 more (the preset's 23 and the rest of the
+* core's four cascode-bias legs) load VBP.
 VSUM sum 0 {vdd-0.7}
 VLEG vdd legtop 0
 XLEG legdrain vbp legtop vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 XLEGS sum 0 legdrain legdrain sky130_fd_pr__pfet_01v8 W=4 L=0.5
-XLOADS loaddrain vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 m=23
-XLOADSS sum 0 loaddrain loaddrain sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=23
+XLOADS loaddrain vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 m=26
+XLOADSS sum 0 loaddrain loaddrain sky130_fd_pr__pfet_01v8 W=4 L=0.5 m=26
 
 * VLEG loads as in the gain DACs: seven leg units with their switches into a summing
 * node about 0.7 V below VDD, opened in sleep, and the amplifiers' two quarter units.
