@@ -7,18 +7,24 @@ core transfer near zero input: dTout against dTin at codes 1, 3 and 5
 
 VDD vdd 0 {vdd}
 
-* bias fixture: diodes of the core's unit devices, fed at the lock currents
+* Bias fixture: one starve unit per bias at the lock currents, each under a
+* quarter-size copy of its group's cascode on the core's VCASCODE, so that its drain
+* sits where the starve drains sit (a plain diode's drain sat at VGS, about 0.85 V,
+* and moved the gain at code 5 from -0.7% to +2.1%, tt)
 IVBP vbp 0 5u
 XPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
 IVC vdd vctrl 10u
-XDC vctrl vctrl dcf 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XKC vctrl vcascode dcd 0 sky130_fd_pr__nfet_01v8 W=2 L=0.6
+XDC dcd vctrl dcf 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 XDCF dcf vdd 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
 CVC vctrl 0 3p
 IVG vdd vgain {ncode*5u}
-XDG vgain vgain 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XKG vgain vcascode dgd 0 sky130_fd_pr__nfet_01v8 W=4 L=0.6
+XDG dgd vgain 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 CVG vgain 0 0.5p
 IVR vdd vref 10u
-XDR vref vref 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
+XKR vref vcascode drd 0 sky130_fd_pr__nfet_01v8 W=4 L=0.6
+XDR drd vref 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 CVR vref 0 0.5p
 
 * inputs through 200 ohm with 60 ps edges
