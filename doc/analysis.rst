@@ -274,14 +274,29 @@ in build/crossings.
      - 48, -0.23
      - 111, -0.26
      - 40, -0.02
+   * - bias: leg current (uA), wake (ns)
+     - 5.02, 188
+     - 5.00, 186
+     - 5.04, 191
+   * - dac: reference current (uA), leg headroom (mV), worst ratio term (%)
+     - 39.98, 105, 0.062
+     - 39.96, 55, 0.023
+     - 40.65, 166, -0.080
+   * - dac: worst code-change settling to 0.3% (ns), wake (ns)
+     - 146, 335
+     - 93, 340
+     - 154, 319
 
-Every bench ran and every block worked (schematic, commit 8107934 for these blocks,
-whose circuits have not changed since). The comparator has no resistor or capacitor of
+Every bench ran and every block worked (schematic; the PFD, pump, comparator, hold and
+preset benches on commit 8107934, whose circuits have not changed since; the bias and
+gain DAC benches on commit df6f922). The gain DAC's leg headroom is the drain-source
+voltage of a leg beyond its saturation voltage; the code change from 1 to 5 at 1.62 V
+and 85 C settles in 146 ns, inside the cycle for which READY is low. The comparator has no resistor or capacitor of
 the kit, so its passive crossings equal ss and ff. The pump's 88 ps static offset at
 Vctrl = 0.6 V with the passives low is the largest pump figure; where Vctrl locks at that
 crossing was not read, so whether it matters is not known. One
 figure stands out at a sign-off corner rather than a crossing: at ss (-40 C) the hold
 bench's Vctrl step when the hold switch closes at wake is 10.4 mV (2.5 mV with the
 passives low), which tracking must remove after a wake at -40 C. The wake row is set at
-85 C; the hold bench gives 0.48 mV at ff and 85 C, and was not run at ss and 85 C. The bias, gain DAC and replica benches have not run at the
-crossings since those blocks changed, and are listed in signoff/pending.
+85 C; the hold bench gives 0.48 mV at ff and 85 C, and was not run at ss and 85 C. The replica bench has not run at the crossings
+since the halves changed, and is listed in signoff/pending.
