@@ -50,6 +50,7 @@ review: build
 corner_tt := tt nom 1.8 27
 corner_ss := ss high 1.62 -40
 corner_ff := ff low 1.98 85
+corner_ss_hot := ss high 1.62 85
 corner_ff_low_supply := ff low 1.62 85
 corner_ss_passives_low := ss low 1.62 -40
 corner_ff_passives_high := ff high 1.98 85

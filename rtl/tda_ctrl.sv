@@ -108,12 +108,16 @@ module tda_ctrl (
             early <= early && (mode_next == SEARCH);
 
     // Clock gate for everything else
-    // The latch is open while clk is high, so gated_clk can only fall with clk.
+    // The latch is open while clk is high, so gated_clk can only fall with clk. The gate
+    // stays open while EN is low, so that every CLK fall applies the reset to the gated
+    // flops: with the gate shut they saw no event when EN started low without a falling
+    // edge (d_cosim at time 0), kept their unknown start values, and READY and the
+    // calibrated flag stayed unknown.
     assign clock_enable = !(mode == IDLE || mode == ASLEEP) || !pd_sync;
 
     always_latch
         if (!en)
-            gate_open = 1'b0;
+            gate_open = 1'b1;
         else if (clk)
             gate_open = clock_enable;
 

@@ -20,6 +20,21 @@ module tda_ctrl_tb;
 
     tda_ctrl dut (.*);
 
+    // A second copy whose EN starts low with no falling edge, as d_cosim starts it: its
+    // outputs must equal the first copy's once the first CLK falls have passed.
+    logic       quiet_en = 1'b0;
+    logic [2:0] quiet_n;
+    logic [3:0] quiet_preset;
+    logic       quiet_connect, quiet_clear, quiet_track, quiet_discharge, quiet_sleep, quiet_on;
+    logic       quiet_launch, quiet_ready;
+
+    always @(en) if ($time > 0) quiet_en = en;
+
+    tda_ctrl quiet (.clk, .en(quiet_en), .pd, .gain, .cmp, .n(quiet_n), .preset(quiet_preset),
+                    .connect(quiet_connect), .clear(quiet_clear), .track(quiet_track),
+                    .discharge(quiet_discharge), .sleep(quiet_sleep), .on(quiet_on),
+                    .launch(quiet_launch), .ready(quiet_ready));
+
     // 5 MHz clock, rising at multiples of the period
     always #(PERIOD / 2) clk = !clk;
     always @(negedge clk) falls++;
@@ -38,6 +53,20 @@ module tda_ctrl_tb;
 
     // Unknown outputs
     wire [18:0] outputs = {n, preset, connect, clear, track, discharge, sleep, on, launch, ready};
+
+    // copy with EN low from the start
+    wire [18:0] quiet_outputs = {quiet_n, quiet_preset, quiet_connect, quiet_clear, quiet_track,
+                                 quiet_discharge, quiet_sleep, quiet_on, quiet_launch, quiet_ready};
+
+    always @(negedge clk)
+        if (watch_unknown && falls > 3) begin
+            #1;
+            if (quiet_outputs !== outputs) begin
+                failures++;
+                $display("FAIL %t: copy with EN low from the start: outputs %b, expected %b",
+                         $time, quiet_outputs, outputs);
+            end
+        end
 
     always @(outputs or negedge clk)
         if (watch_unknown && $isunknown(outputs)) begin
