@@ -67,7 +67,7 @@ set num_threads=1
 save v(clk) v(ready) v(xdut.sleep) v(xdut.track) v(xdut.clear) v(xdut.connect)
 + v(xdut.vbp) v(xdut.vleg) v(xdut.vcascode) v(xdut.vgain) v(xdut.vref) v(xdut.vctrl)
 + v(xdut.ref) v(xdut.fb) v(xdut.xloop.up) v(xdut.xloop.dn)
-+ v(xdut.xcore.xhalves.xc.is) v(xdut.xcore.xhalves.xd.ns)
++ v(xdut.xcore.xhalves.xc.is) v(xdut.xcore.xhalves.xd.ns) v(xdut.xcontrol.ready_a)
 tran 10n 12.9u
 let vdd_level = vecmax(v(clk))
 let half = vdd_level/2
@@ -76,10 +76,11 @@ let half = vdd_level/2
 meas tran sleep_fall when v(xdut.sleep)=$&half fall=1 td=$&pd_end
 meas tran track_rise when v(xdut.track)=$&half rise=1 td=$&pd_end
 meas tran connect_high max v(xdut.connect) from=$&pd_end to=12.9u
+meas tran ready_rise when v(ready)=$&half rise=1 td=$&pd_end
 let first_tracking = floor(track_rise/200e-9) + 1
 
 * per cycle, at the CLK rise: biases and loop state, replica edges, pump widths
-echo "cycle time sleep track | vbp vleg vcascode vgain vref vctrl is_c ns_d (mV) | ref fb (ns after CLK) fb-ref (ps) | up dn (ns)"
+echo cycle, time, sleep, track, then vbp, vleg, vcascode, vgain, vref, vctrl, is_c, ns_d in mV, ref and fb in ns after CLK, fb-ref in ps, up and dn in ns
 let k = first_cycle
 let last = first_cycle + cycles
 while k < last
@@ -97,13 +98,17 @@ while k < last
   meas tran b_nsd find v(xdut.xcore.xhalves.xd.ns) at=$&t0
   meas tran w_up integ v(xdut.xloop.up) from=$&t0 to=$&t1
   meas tran w_dn integ v(xdut.xloop.dn) from=$&t0 to=$&t1
-  * a replica that does not fire in this cycle reads its next cycle's edge; shown as -1
-  meas tran t_ref when v(xdut.ref)=$&half rise=1 td=$&t0
-  meas tran t_fb when v(xdut.fb)=$&half rise=1 td=$&t0
-  let d_ref = (t_ref - t0)*1e9
-  let d_fb = (t_fb - t0)*1e9
-  let skew = (t_fb - t_ref)*1e12
-  if d_ref > 30 | d_fb > 30
+  * Replica delays from the CLK rise, and D's lag behind C, from trig-targ pairs: a
+  * WHEN result is kept to 7 digits, 10 ps here. A replica that does not fire in this
+  * cycle reads its next cycle's edge; such a cycle is shown as -1.
+  let t_clk = k*200e-9 - 1e-9
+  meas tran d_ref trig v(clk) val=$&half rise=1 td=$&t_clk targ v(xdut.ref) val=$&half rise=1 td=$&t_clk
+  meas tran d_fb trig v(clk) val=$&half rise=1 td=$&t_clk targ v(xdut.fb) val=$&half rise=1 td=$&t_clk
+  meas tran skew trig v(xdut.ref) val=$&half rise=1 td=$&t_clk targ v(xdut.fb) val=$&half rise=1 td=$&t_clk
+  let d_ref = d_ref*1e9
+  let d_fb = d_fb*1e9
+  let skew = skew*1e12
+  if (d_ref gt 30) or (d_fb gt 30)
     let d_ref = -1
     let d_fb = -1
     let skew = 0
@@ -119,9 +124,9 @@ while k < last
   let levels[7] = b_nsd*1000
   let up_ns = w_up/vdd_level*1e9
   let dn_ns = w_dn/vdd_level*1e9
-  let l_sleep = s_sleep > half
-  let l_track = s_track > half
-  echo "$&k $&t0 $&l_sleep $&l_track | $&levels | $&d_ref $&d_fb $&skew | $&up_ns $&dn_ns"
+  let l_sleep = s_sleep gt half
+  let l_track = s_track gt half
+  echo $&k $&t0 $&l_sleep $&l_track  $&levels  $&d_ref $&d_fb $&skew  $&up_ns $&dn_ns
   let k = k + 1
 end
 
@@ -131,13 +136,23 @@ let t_first = first_tracking*200e-9 + 50e-12
 let t_second = t_first + 200e-9
 meas tran vctrl_first find v(xdut.vctrl) at=$&t_first
 meas tran vctrl_second find v(xdut.vctrl) at=$&t_second
+let t_first_clk = t_first - 1e-9
+meas tran skew_first trig v(xdut.ref) val=$&half rise=1 td=$&t_first_clk targ v(xdut.fb) val=$&half rise=1 td=$&t_first_clk
+let first_skew_ps = skew_first*1e12
 let wake_to_tracking_ns = (track_rise - pd_end)*1e9
 let vctrl_held_mv = (vctrl_first - vctrl_before)*1000
 let first_step_mv = (vctrl_second - vctrl_first)*1000
-let search_at_wake = connect_high > half
+let search_at_wake = connect_high gt half
+let wake_to_ready_ns = (ready_rise - pd_end)*1e9
+* The logic's READY before its buffer: an unknown state reads half the supply there
+meas tran ready_logic find v(xdut.xcontrol.ready_a) at=12.8u
+let ready_logic_level = ready_logic/vdd_level
 echo "wake_to_tracking_ns = $&wake_to_tracking_ns"
 echo "search_at_wake = $&search_at_wake"
 echo "vctrl_held_mv = $&vctrl_held_mv"
 echo "first_step_mv = $&first_step_mv"
+echo "first_skew_ps = $&first_skew_ps"
+echo "wake_to_ready_ns = $&wake_to_ready_ns"
+echo "ready_logic_level = $&ready_logic_level"
 .endc
 .end
