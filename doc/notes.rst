@@ -188,16 +188,27 @@ resistor cost margin at code 5, and compensation into the diode drain was unstab
 the logic holds READY low for the cycle after a new code is accepted, so the first pair
 after a change (120 ns) is not a calibrated one, and the next (320 ns) is.
 
-**Wake took 2.16 us at ss and 85 C, over its 2 us.** Vctrl holds through the sleep and is
-back within 0.2 mV of its level two cycles after wake, but the first tracking cycle
-steps it by -42 mV (ss) and -41 mV (ff), a phase error of about 1.4 ns, and the loop
-needs about seven cycles to pull it back (wake bench waveforms, signoff run of e048c11).
-The first cut had no such step (0.08 mV). A bias that has not recovered from sleep at
-that cycle is suspected: VCASCODE collapses in sleep, because its legs hang on VBP, which
-is pulled to VDD. Not yet confirmed or mended; the wake row stays pending.
+**Wake took 2.16 us at ss and 85 C, over its 2 us.** The first tracking cycle seemed to
+step Vctrl by -42 mV. The wake block bench (schematic, ss, 1.62 V, 85 C) showed the step at
+the fourth CLK fall after PD fell, with the hold switch still open: it was the preset's
+first trial, because every wake ran the whole calibration (the entry on the gated flops
+under Control logic). At the first tracking cycle the biases had recovered (VCASCODE
+4.5 mV under its level; VREF, VGAIN and VBP within 0.15 mV), and replica D lagged C by
+5.8 ps. Fix: the reset in the control logic. Wake then took 1.16 us at ss and 0.96 us at
+ff, both at 85 C (wake bench, extracted halves, on the branch that made the fix).
 
 Control logic
 -------------
+
+**The gated flops missed their reset, so READY stayed unknown and every wake
+recalibrated.** The clock gate was shut while EN was low, so the gated flops reset only on
+a falling EN edge, and d_cosim starts EN low without one. The code-settle counter kept its
+unknown start value, READY was unknown (half the supply at the output bridge, read as high
+by the kit buffer), and the calibrated flag was never set. Fix: the gate is open while EN
+is low. The logic bench checks a second copy whose EN starts low with no edge (0 failures,
+5 without the fix). Every whole-circuit figure before this fix that involves READY came
+from the unknown signal; the amplify bench at tt gives the same enable-to-READY time
+(4.652 us) and code-change result with the real one.
 
 **Icarus 13 crashed** on a variable declared with an initial value inside an automatic
 function. Fix: the declaration and the assignment are separate.
