@@ -228,3 +228,30 @@ The third review read the first whole circuit, its benches and its CI figures.
      - The reference keeps only its two legs, and the gain legs are a thermometer of five
        units, so at most four legs (80 uA) are dumped.
      - DAC bench: reference current 40.1 uA (tt)
+
+Found while building
+--------------------
+
+Faults that the benches showed in the built circuit, outside the reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 20 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - B1
+     - The control logic's gated flops were never reset when EN started low without a
+       falling edge: READY stayed unknown, the calibrated flag was never set, and every
+       wake ran the whole calibration (wake 2.16 us at ss, 85 C).
+     - Serious
+     - The clock gate is open while EN is low, so every CLK fall applies the reset.
+     - Logic bench (a second copy whose EN starts low with no edge); wake block bench
+       (``make block-wake CORNER=ss_hot``: search at wake, READY level at the logic); wake row
+     - Logic bench 0 failures (5 without the fix). Wake 1.16 us at ss and 0.96 us at ff,
+       85 C (wake bench, extracted halves, branch run before the merge); first tracking
+       step +0.37 mV at ss, 85 C (wake block bench, schematic)
