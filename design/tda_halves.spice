@@ -27,8 +27,10 @@ XIF1 IF1 ON VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps
 XIF2 IF2 ON VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XIF3 IF3 ON VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XIF4 IF4 ON VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6
-* cascode: L=0.6 for output resistance; holds IS while IQ stays above its knee
-XIK IQ VCASCODE IS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.6 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* cascode: L=0.6 for output resistance; W=16 as the In one's, so that replicas C and D
+* carry one current through like paths (W=8: C 2.9 ps ahead of D at equal current,
+* replica fixture, first cycle, schematic, tt; W=16: 0.6 ps)
+XIK IQ VCASCODE IS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.6 ad=4.64 as=4.64 pd=32.6 ps=32.6
 * inner pair: small, its charge at each edge lands on IQ, behind the cascode
 XIP1 IT ST IQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XIP2 ID SC IQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
@@ -36,7 +38,9 @@ XIP2 ID SC IQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4
 XIR ID FIRED IQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * dump through a copy of the outer device, tied to the middle node while idle
 XID VDD VDD ID VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XIS ID SC IT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* tie switch: L=0.5 for matching; at L=0.15 its mismatch gave 0.29% of gain sigma in
+* each replica, at L=0.5 0.06% (gain table, schematic, tt)
+XIS ID SC IT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 * outer pair: L=0.3 keeps the current flat as X falls; passes Ic until the half fires
 XIO1 X IGATE IT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XIO2 VDD VSS IT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
@@ -58,7 +62,7 @@ XNP1 NT ST NQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4
 XNP2 ND SC NQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XNR ND FIRED NQ VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 XND VDD VDD ND VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XNS ND SC NT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XNS ND SC NT VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 XNO1 X NGATE NT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XNO2 VDD BT NT VSS sky130_fd_pr__nfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * Outer gate: NOR of the both-high edge and FIRED, so the X side falls one stage
@@ -74,17 +78,23 @@ XNGN2 NGATE FIRED VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 p
 XPR X PRE VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 * pull-down once the X side is cut: weak, so that the precharge wins at once
 XPD X PULL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* CX: 32 fF plus about 40 fF of devices, for a ramp of about 1.2 ns. A larger CX
-* scales the offset from starve mismatch; a smaller one lets X of the leading half
-* fall into the outer devices' triode region before the stop at code 5.
-XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* CX: 8 fF; the threshold stage's gates now hold most of the charge on X. With them,
+* about 90 fF in all, for a ramp of about 1.5 ns (replica tc 1.47 ns, schematic, tt).
+* A smaller total lets X of the leading half fall into the outer devices' triode region
+* before the stop at code 5; a larger one slows the loop (alpha grows with tc).
+XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
-* output threshold stage: long NMOS for matching, short PMOS for a threshold of
-* 0.72 V at the slow corner
-XO1P Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XO1N Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO2P OUT Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XO2N OUT Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Output threshold stage: short PMOS for a threshold near 0.6 V at the slow corner (a
+* long one puts it below 0.56 V at tt, where the cascodes leave saturation), long NMOS.
+* Four times the first cut's area: the threshold mismatch of replicas C and D sets Ic
+* through the lock, 1.0% of gain sigma each at W=4/2 (gain table, schematic, tt).
+* (two W=8 devices, each within 15 um of an n-tap: LU.3)
+XO1P1 Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XO1P2 Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XO1N Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* second stage: twice the area, L=0.3 NMOS; at W=1 L=0.15 it gave 0.24% in each replica
+XO2P OUT Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XO2N OUT Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Fired stage. FIRED adds the dump paths; the outer gates cut the X side one stage
 * later, so that IQ always has a path, and PULL then pulls X down. Cut first, IQ lost
 * its current for about 150 ps and IS fell 30 mV (replica C on a bias fixture,

@@ -47,7 +47,9 @@ O3P |
 PR  |
 ntap
 O2P |
-O1P |
+O1P1 |
+ntap
+O1P2 |
 tap
 O1N |
 O2N |

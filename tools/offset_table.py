@@ -1,16 +1,25 @@
-"""Offset contributions of the matched devices, at setting 2.5 and one corner.
+"""Offset and gain contributions of the matched devices, at setting 2.5 and one corner.
 
-Each device of half A (tda_half) and of its edge buffer (tda_edge) gets a small threshold
-shift through a source in series with its gate, in a copy of the netlist under build/, and
-the core's output interval at zero input is simulated at +shift and -shift. The slope, referred
-to the input, times the device's threshold sigma from the kit's mismatch model is its
-contribution. Half B holds the same device with the opposite sign, so each contribution counts
-twice in quadrature. CX gets a change of its width in place of a threshold shift.
+Each device gets a threshold shift through a source in series with its gate, in a copy of
+the netlist under build/ (CX gets a change of its width instead), and the core is simulated
+at +shift and -shift. The change, times the device's threshold sigma from the kit's mismatch
+model, is its contribution.
 
-    python3 tools/offset_table.py [--corner tt] [--jobs 4] [--write doc/offset_table.rst]
+Offset table: the devices of half A and of its edge buffer, 5 mV shifts, the output interval
+at zero input referred to the input. Half B holds the same devices with the opposite sign, so
+each contribution counts twice in quadrature.
+
+Gain table: the devices of half A and of replicas C and D, shifts of one sigma, the real cycle
+(the replicas at the CLK rise, the pair 20 ns later). Each run gives the gain of the +-100 and
++-50 ps pairs and the skew of C against D. The loop at lock moves Ic until the skew is back at
+its nominal value; two runs with Vctrl's fixture current 1% apart give the gain and the skew
+per unit of Ic, which turn each run's skew into the gain at lock. Half B counts as A.
+
+    python3 tools/offset_table.py [--table offset|gain] [--corner tt] [--jobs 4] [--write FILE]
 """
 
 import argparse
+import hashlib
 import math
 import re
 import subprocess
@@ -21,7 +30,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "offset_table"
 
-# kit mismatch: threshold sigma = coefficient / sqrt(W L), with the model's small-size factors
+# kit mismatch: threshold sigma = coefficient / sqrt(W L), times the nfet model's small-size factors
 THRESHOLD_COEFFICIENT = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3}
 MIM_COEFFICIENT = 4.7e-3
 SHIFT_V = 5e-3
@@ -37,6 +46,32 @@ GROUPS = [
     ("Threshold stage", r"half:XO"),
     ("Clamp", r"half:XCL"),
 ]
+
+# gain table: matched groups of a half, and the halves whose devices are shifted
+GAIN_GROUPS = [
+    ("Starve groups", r"X(IC|NC)\d"),
+    ("Footers", r"XIF\d"),
+    ("Cascodes", r"X(IK|NK)$"),
+    ("Inner pairs", r"X(IP|NP)\d"),
+    ("Tie switches", r"X(IS|NS)$"),
+    ("Dump devices", r"X(ID|ND)$"),
+    ("Outer devices", r"X(IO|NO)\d"),
+    ("CX", r"XCX"),
+    ("Threshold stage", r"XO[12]"),
+    ("Fired stage", r"X(IR|NR|IG|NG|PD|PR|O3|O5)"),
+]
+# A replica's unused path carries no current (its starve gate is at VSS), so it is left out
+GAIN_HALVES = [
+    ("XC", "C", r"X(NC|NK|NP|NR|ND|NS|NO|NG)"),
+    ("XD", "D", r"X(IC|IF|IK|IP|IR|ID|IS|IO|IG)"),
+    ("XA", "A and B", None),
+]
+# parallel units of a starve group or footer sit alike in the circuit: the first one's figure
+# stands for the others (C's four read alike to 0.001 ps)
+SAME_AS_FIRST = r"X(IC|NC|IF)[234]$"
+GAIN_PAIRS_PS = (100, -100, 50, -50)
+GAIN_PAIRS_A = (100, -100)
+IC_STEP = 0.01
 
 
 def logical_lines(text):
@@ -76,11 +111,15 @@ def sigma(model, parameters):
     if model == "cap_mim_m3_1":
         return MIM_COEFFICIENT / math.sqrt(width * length * multiplier)
     base = THRESHOLD_COEFFICIENT[model] / math.sqrt(length * width * multiplier)
+    if model == "pfet_01v8":
+        # the pfet model scales its process shift by the small-size factors, not its mismatch
+        return base
     return base * (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
 
 
-def probe_copy(text, cell, device, model):
-    """The subcircuit text with a copy of `cell` named cell_probe in which `device` carries the shift."""
+def probe_copy(text, cell, device, model, instance):
+    """The subcircuit text with a copy of `cell` named cell_probe, in which `device` carries the
+    shift, used by `instance` alone."""
     lines = logical_lines(text)
     start = next(k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line))
     end = next(k for k in range(start, len(lines)) if re.match(r"\.ends", lines[k]))
@@ -95,22 +134,15 @@ def probe_copy(text, cell, device, model):
                 gate = words[2]
                 words[2] = f"{gate}_probe"
                 body[k] = " ".join(words) + f"\nVPROBE {gate}_probe {gate} {{probe}}"
-    return text + "\n" + "\n".join(body) + "\n"
+    probed = text + "\n" + "\n".join(body) + "\n"
+    return re.sub(rf"^({instance} .*) {cell}$", rf"\1 {cell}_probe", probed, count=1, flags=re.M)
 
 
-FIXTURE = """offset sensitivity of {device}
-.include {corner}
-.include {core}
-.include {halves}
-.include {top}
-.include {kit}/dfxtp_1.spice
-.param probe=0
-
-VDD vdd 0 {{vdd}}
-* bias fixture of the core bench: diodes of the core's unit devices at the lock currents, code 3
+# bias fixture of the core bench: diodes of the core's unit devices at the lock currents, code 3
+BIAS = """VDD vdd 0 {{vdd}}
 IVBP vbp 0 5u
 XPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2
-IVC vdd vctrl 10u
+IVC vdd vctrl {{10u*ic_scale}}
 XDC vctrl vctrl dcf 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 XDCF dcf vdd 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.5
 CVC vctrl 0 3p
@@ -120,11 +152,18 @@ CVG vgain 0 0.5p
 IVR vdd vref 10u
 XDR vref vref 0 0 sky130_fd_pr__nfet_01v8 W=5 L=4
 CVR vref 0 0.5p
-VINA ina0 0 PULSE(0 {{vdd}} 2n 60p 60p 4n 10n)
-VINB inb0 0 PULSE(0 {{vdd}} 2n 60p 60p 4n 10n)
-RINA ina0 ina 200
-RINB inb0 inb 200
-VCLK clk 0 PULSE(0 {{vdd}} 2n 60p 60p 4n 10n)
+"""
+
+FIXTURE = """{title} sensitivity of {device}
+* netlists {digest}
+.include {corner}
+.include {core}
+.include {halves}
+.include {top}
+.include {kit}/dfxtp_1.spice
+.param probe=0 ic_scale=1 pair=0
+
+""" + BIAS + """{sources}
 XDUT ina inb clk vdd vdd vctrl vgain vref vbp vcascode outa outb ref fb sref srefb sfb vdd 0 tda_amplifier
 XFA1 0 outa 0 0 vdd vdd qa1 sky130_fd_sc_hd__dfxtp_1
 XFA2 0 outa 0 0 vdd vdd qa2 sky130_fd_sc_hd__dfxtp_1
@@ -137,8 +176,14 @@ set num_threads=1
 .end
 """
 
+OFFSET_SOURCES = """VINA ina0 0 PULSE(0 {vdd} 2n 60p 60p 4n 10n)
+VINB inb0 0 PULSE(0 {vdd} 2n 60p 60p 4n 10n)
+RINA ina0 ina 200
+RINB inb0 inb 200
+VCLK clk 0 PULSE(0 {vdd} 2n 60p 60p 4n 10n)
+"""
 
-RUN = """alterparam probe = {value}
+OFFSET_RUN = """alterparam probe = {value}
 reset
 tran 5p 6n
 let half = vdd[0]/2
@@ -148,62 +193,122 @@ let interval = (tob - toa)*1e12
 echo "{name}_ps = $&interval"
 """
 
+# real cycle: CLK high 100 ns, the pair 20 ns after the CLK rise, high 40 ns; pair > 0: A leads
+GAIN_SOURCES = """VCLK clk0 0 PULSE(0 {vdd} 2n 100p 100p 99.9n 200n)
+VINA ina0 0 PULSE(0 {vdd} {22n + max(0, -pair)} 60p 60p {40n - max(0, -pair)} 200n)
+VINB inb0 0 PULSE(0 {vdd} {22n + max(0, pair)} 60p 60p {40n - max(0, pair)} 200n)
+RCLK clk0 clk 200
+RINA ina0 ina 200
+RINB inb0 inb 200
+"""
 
-def run(job):
-    name, folder, deck = job
+# 4 ps largest step, as in the core bench
+GAIN_RUN = """alterparam probe = {probe}
+alterparam ic_scale = {scale}
+alterparam pair = {pair}
+reset
+tran 100p {stop} 0 4p
+let half = vdd[0]/2
+let tref = -1
+let tfb = -1
+meas tran tref when v(ref)=half rise=1 from=2n to=20n
+meas tran tfb when v(fb)=half rise=1 from=2n to=20n
+if tref < 0 or tfb < 0
+  echo "error: a replica edge was not found"
+  quit 1
+end
+let skew = (tfb - tref)*1e12
+"""
+
+PAIR_RUN = """let toa = -1
+let tob = -1
+meas tran toa when v(outa)=half rise=1 from=22n to=30n
+meas tran tob when v(outb)=half rise=1 from=22n to=30n
+if toa < 0 or tob < 0
+  echo "error: an output edge was not found"
+  quit 1
+end
+let interval = (tob - toa)*1e12
+echo "run {name} {pair_ps} interval_ps = $&interval skew_ps = $&skew"
+"""
+
+# the replicas alone: their skew, no pair
+REPLICA_RUN = """echo "run {name} 0 interval_ps = 0 skew_ps = $&skew"
+"""
+
+
+def gain_run(name, probe, scale=1, pairs=GAIN_PAIRS_PS):
+    """Runs of one shift: a pair each, or the replicas alone when pairs is empty."""
+    if not pairs:
+        return GAIN_RUN.format(probe=probe, scale=scale, pair=0, stop="20n") + REPLICA_RUN.format(name=name)
+    return "".join(GAIN_RUN.format(probe=probe, scale=scale, pair=f"{pair}p", stop="30n")
+                   + PAIR_RUN.format(name=name, pair_ps=pair) for pair in pairs)
+
+
+def figures(text):
+    """The echoed figures of a run log as {run name: value} or {(run, pair): (interval, skew)}."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 9 and words[0] == "run" and words[3] == "interval_ps":
+            found[(words[1], float(words[2]))] = (float(words[5]), float(words[8]))
+        elif len(words) == 3 and words[1] == "=" and words[0].endswith("_ps"):
+            found[words[0]] = float(words[2])
+    return found
+
+
+def run(job, reuse=False):
+    """Simulate one deck; its echoed figures. With reuse, a log of the same deck is read instead."""
+    name, folder, deck, expected = job
     folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "run.log"
+    if reuse and log.exists() and (folder / "deck.sp").exists() and (folder / "deck.sp").read_text() == deck:
+        found = figures(log.read_text())
+        if len(found) == expected:
+            return found
+    # no log stands beside a deck until that deck has run
+    log.unlink(missing_ok=True)
     (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    found = dict(re.findall(r"^(high_ps|low_ps) = (\S+)", result.stdout, re.M))
-    if result.returncode or len(found) != 2:
-        raise RuntimeError(f"{name}: ngspice failed or printed no interval, see {folder / 'run.log'}")
-    return float(found["high_ps"]), float(found["low_ps"])
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=3600)
+    log.write_text(result.stdout + result.stderr)
+    found = figures(result.stdout)
+    if result.returncode or len(found) != expected:
+        raise RuntimeError(f"{name}: ngspice failed or printed too few figures, see {log}")
+    return found
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--write", help="reStructuredText file for the table")
-    arguments = parser.parse_args()
+def deck(title, key, folder, corner, core, halves, sources, runs):
+    (folder / "halves.spice").write_text(halves)
+    (folder / "core.spice").write_text(core)
+    # the digest of the included netlists lets --reuse tell a changed netlist from an unchanged one
+    digest = hashlib.sha1((corner.read_text() + core + halves).encode()).hexdigest()[:16]
+    return FIXTURE.format(title=title, device=key, digest=digest, corner=corner, core=folder / "core.spice",
+                          halves=folder / "halves.spice", top=ROOT / "design" / "tda_top.spice",
+                          kit=ROOT / "build" / "kit", sources=sources, runs=runs)
 
-    corner = ROOT / "build" / "corner" / f"{arguments.corner}.spice"
-    kit = ROOT / "build" / "kit"
-    if not corner.exists() or not (kit / "dfxtp_1.spice").exists():
-        sys.exit(f"run make build/corner/{arguments.corner}.spice build/kit/dfxtp_1.spice first")
-    core_text = (ROOT / "design" / "tda_core.spice").read_text()
-    halves_text = (ROOT / "design" / "tda_halves.spice").read_text()
 
+def offset_jobs(corner, core_text, halves_text):
     jobs, devices = [], []
     for scope, cell, text in (("half", "tda_half", halves_text), ("edge", "tda_edge", core_text)):
         for device, model, _, parameters in subckt_devices(text, cell):
             key = f"{scope}:{device}"
             group = next((title for title, pattern in GROUPS if re.match(pattern, key)), "Other")
-            mim = model == "cap_mim_m3_1"
-            shift = SHIFT_CAP if mim else SHIFT_V
-            folder = BUILD / arguments.corner / f"{scope}_{device}"
+            shift = SHIFT_CAP if model == "cap_mim_m3_1" else SHIFT_V
+            folder = BUILD / corner.stem / f"{scope}_{device}"
             folder.mkdir(parents=True, exist_ok=True)
-            probed = probe_copy(text, cell, device, model)
-            if scope == "half":
-                probed = re.sub(r"^(XA .*) tda_half$", r"\1 tda_half_probe", probed, count=1, flags=re.M)
-                (folder / "halves.spice").write_text(probed)
-                (folder / "core.spice").write_text(core_text)
-            else:
-                probed = re.sub(r"^(XEA .*) tda_edge$", r"\1 tda_edge_probe", probed, count=1, flags=re.M)
-                (folder / "core.spice").write_text(probed)
-                (folder / "halves.spice").write_text(halves_text)
-            runs = "".join(RUN.format(value=value, name=name) for name, value in (("high", shift), ("low", -shift)))
-            deck = FIXTURE.format(device=key, corner=corner, core=folder / "core.spice", halves=folder / "halves.spice",
-                                  top=ROOT / "design" / "tda_top.spice", kit=kit, runs=runs)
-            jobs.append((key, folder, deck))
+            instance = "XA" if scope == "half" else "XEA"
+            probed = probe_copy(text, cell, device, model, instance)
+            core, halves = (core_text, probed) if scope == "half" else (probed, halves_text)
+            runs = "".join(OFFSET_RUN.format(value=value, name=name) for name, value in (("high", shift), ("low", -shift)))
+            jobs.append((key, folder, deck("offset", key, folder, corner, core, halves, OFFSET_SOURCES, runs), 2))
             devices.append((key, group, model, parameters, shift))
+    return jobs, devices
 
-    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(run, jobs))
 
+def offset_table(devices, results, write):
     rows = {}
-    for (key, group, model, parameters, shift), (high, low) in zip(devices, results):
+    for (key, group, model, parameters, shift), found in zip(devices, results):
+        high, low = found["high_ps"], found["low_ps"]
         # output interval per unit shift, referred to the input
         slope = (high - low) / (2 * shift) / GAIN
         contribution = slope * sigma(model, parameters)
@@ -227,7 +332,7 @@ def main():
         print(f"{title:26s} {count:3d} devices, largest {largest:6s} {value:7.2f} ps")
     print(f"offset_sigma_estimate_ps = {total:.3f}")
 
-    if arguments.write:
+    if write:
         text = [".. generated by tools/offset_table.py; do not edit",
                 "",
                 ".. list-table::",
@@ -240,7 +345,159 @@ def main():
         for title, count, largest, value in table:
             text += [f"   * - {title}", f"     - {count}", f"     - {largest}", f"     - {value:.2f}"]
         text += ["   * - Sum in quadrature", "     -", "     -", f"     - {total:.2f}", ""]
-        Path(arguments.write).write_text("\n".join(text))
+        Path(write).write_text("\n".join(text))
+
+
+def gain_jobs(corner, core_text, halves_text):
+    jobs, devices = [], []
+    folder = BUILD / f"gain_{corner.stem}" / "calibration"
+    folder.mkdir(parents=True, exist_ok=True)
+    # Ic 1% apart, the loop's own control, and the nominal, at no shift
+    runs = gain_run("up", 0, 1 + IC_STEP) + gain_run("down", 0, 1 - IC_STEP) + gain_run("nominal", 0)
+    jobs.append(("calibration", folder, deck("gain", "calibration", folder, corner, core_text, halves_text,
+                                             GAIN_SOURCES, runs), 3 * len(GAIN_PAIRS_PS)))
+    for instance, half, unused in GAIN_HALVES:
+        # a replica's devices move the gain through the lock alone; A's through the pair's gain
+        pairs = GAIN_PAIRS_A if instance == "XA" else ()
+        for device, model, _, parameters in subckt_devices(halves_text, "tda_half"):
+            if unused and re.match(unused, device):
+                continue
+            group = next((title for title, pattern in GAIN_GROUPS if re.match(pattern, device)), "Other")
+            shift = sigma(model, parameters)
+            if re.match(SAME_AS_FIRST, device):
+                devices.append((f"{instance}:{device}", half, group, f"{instance}:{device[:-1]}1"))
+                continue
+            folder = BUILD / f"gain_{corner.stem}" / f"{instance}_{device}"
+            folder.mkdir(parents=True, exist_ok=True)
+            probed = probe_copy(halves_text, "tda_half", device, model, instance)
+            runs = gain_run("high", shift, pairs=pairs) + gain_run("low", -shift, pairs=pairs)
+            jobs.append((f"{instance}:{device}", folder, deck("gain", f"{instance}:{device}", folder, corner, core_text, probed,
+                                                         GAIN_SOURCES, runs), 2 * max(1, len(pairs))))
+            devices.append((f"{instance}:{device}", half, group, None))
+    return jobs, devices
+
+
+def fitted(found, name, pairs=None):
+    """Least-squares gain of the pairs of one run (or of those of `pairs`) and its C-to-D skew."""
+    inputs = [pair for run, pair in found if run == name and (pairs is None or pair in pairs)]
+    if len(inputs) == 1:
+        return None, found[(name, inputs[0])][1]
+    outputs = [found[(name, pair)][0] for pair in inputs]
+    mean_in, mean_out = sum(inputs) / len(inputs), sum(outputs) / len(outputs)
+    slope = sum((x - mean_in) * (y - mean_out) for x, y in zip(inputs, outputs)) / \
+        sum((x - mean_in) ** 2 for x in inputs)
+    skew = sum(found[(name, pair)][1] for pair in inputs) / len(inputs)
+    return slope, skew
+
+
+def gain_table(devices, results, write):
+    calibration, results = results[0], results[1:]
+    gain_up, skew_up = fitted(calibration, "up")
+    gain_down, skew_down = fitted(calibration, "down")
+    gain_per_ic = (gain_up - gain_down) / (2 * IC_STEP)
+    skew_per_ic = (skew_up - skew_down) / (2 * IC_STEP)
+    nominal, nominal_skew = fitted(calibration, "nominal")
+    print(f"calibration: gain {nominal:.4f} at code 3, {gain_per_ic / nominal:.3f} of gain per unit of Ic, "
+          f"C-to-D skew {skew_per_ic:.1f} ps per unit of Ic")
+
+    def locked(found, name):
+        # the loop moves Ic until the skew is back at its value without the shift
+        gain, skew = fitted(found, name)
+        return (nominal if gain is None else gain) - gain_per_ic * (skew - nominal_skew) / skew_per_ic
+
+    # half B holds the same devices as A, independently drawn
+    weight = {"A and B": 2, "C": 1, "D": 1}
+    rows, means = {}, {}
+    for (key, half, group, _), found in zip(devices, results):
+        high, low = fitted(found, "high")[0], fitted(found, "low")[0]
+        direct = 0.0 if high is None else 100 * (high - low) / 2 / nominal
+        contribution = 100 * (locked(found, "high") - locked(found, "low")) / 2 / nominal
+        # a term even in the shift moves the mean: E[f] - f(0) = (f(+sigma) + f(-sigma))/2 - f(0)
+        reference = nominal if high is None else fitted(calibration, "nominal", GAIN_PAIRS_A)[0]
+        mean_shift = 100 * ((locked(found, "high") + locked(found, "low")) / 2 - reference) / nominal
+        means[half] = means.get(half, 0.0) + weight[half] * mean_shift
+        skew = (fitted(found, "high")[1] - fitted(found, "low")[1]) / 2
+        rows.setdefault((half, group), []).append((key, contribution))
+        print(f"{key:10s} {group:18s} skew {skew:8.3f} ps  direct {direct:7.3f} %  at lock {contribution:7.3f} %"
+              f"  mean {mean_shift:7.4f} % of gain")
+
+    halves = [half for _, half, _ in GAIN_HALVES]
+    groups = [title for title, _ in [*GAIN_GROUPS, ("Other", "")]
+              if any((half, title) in rows for half in halves)]
+
+    def group_sigma(half, title):
+        return math.sqrt(weight[half] * sum(value ** 2 for _, value in rows.get((half, title), [])))
+
+    table, column_total = [], {half: 0.0 for half in halves}
+    for title in groups:
+        values = [group_sigma(half, title) for half in halves]
+        for half, value in zip(halves, values):
+            column_total[half] += value ** 2
+        table.append((title, values, math.sqrt(sum(value ** 2 for value in values))))
+    total = math.sqrt(sum(column_total.values()))
+    for title, values, row_total in table:
+        print(f"{title:18s} " + " ".join(f"{value:7.3f}" for value in values) + f"  {row_total:7.3f} %")
+    for half in halves:
+        print(f"gain_sigma_{half.split()[0].lower()}_pct = {math.sqrt(column_total[half]):.3f}")
+    print(f"gain_sigma_estimate_pct = {total:.3f}")
+    for half in halves:
+        print(f"mean_shift_{half.split()[0].lower()}_pct = {means.get(half, 0.0):.3f}")
+    print(f"mean_shift_estimate_pct = {sum(means.values()):.3f}")
+
+    if write:
+        text = [".. generated by tools/offset_table.py --table gain; do not edit",
+                "",
+                ".. list-table::",
+                "   :header-rows: 1",
+                "",
+                "   * - Group"] + [f"     - {half}" for half in halves] + ["     - Together"]
+        for title, values, row_total in table:
+            text += [f"   * - {title}"] + [f"     - {value:.3f}" for value in values] + [f"     - {row_total:.3f}"]
+        text += ["   * - Sum in quadrature"] + [f"     - {math.sqrt(column_total[half]):.3f}" for half in halves]
+        text += [f"     - {total:.3f}", ""]
+        Path(write).write_text("\n".join(text))
+
+
+def main():
+    global BUILD
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--table", choices=("offset", "gain"), default="offset")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--only", help="devices whose instance:name matches this pattern (gain table, while working)")
+    parser.add_argument("--halves", default=str(ROOT / "design" / "tda_halves.spice"),
+                        help="a candidate tda_halves netlist in place of the design's (while working)")
+    parser.add_argument("--reuse", action="store_true", help="read the log of a deck that has not changed")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "offset_table"), help="folder for the runs")
+    parser.add_argument("--write", help="reStructuredText file for the table")
+    arguments = parser.parse_args()
+    BUILD = Path(arguments.folder).resolve()
+
+    corner = ROOT / "build" / "corner" / f"{arguments.corner}.spice"
+    if not corner.exists() or not (ROOT / "build" / "kit" / "dfxtp_1.spice").exists():
+        sys.exit(f"run make build/corner/{arguments.corner}.spice build/kit/dfxtp_1.spice first")
+    core_text = (ROOT / "design" / "tda_core.spice").read_text()
+    halves_text = Path(arguments.halves).read_text()
+
+    if arguments.table == "offset":
+        jobs, devices = offset_jobs(corner, core_text, halves_text)
+    else:
+        jobs, devices = gain_jobs(corner, core_text, halves_text)
+        if arguments.only:
+            devices = [device for device in devices if re.search(arguments.only, device[0])]
+            keys = {device[0] for device in devices} | {device[3] for device in devices}
+            jobs = [job for job in jobs if job[0] == "calibration" or job[0] in keys]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(lambda job: run(job, arguments.reuse), jobs))
+    if arguments.table == "gain":
+        # the calibration first, then each device's runs, or those of the unit it copies
+        found = {job[0]: result for job, result in zip(jobs, results)}
+        results = [found["calibration"]] + [found[first or key] for key, _, _, first in devices]
+
+    if arguments.table == "offset":
+        offset_table(devices, results, arguments.write)
+    else:
+        gain_table(devices, results, arguments.write)
     return 0
 
 
