@@ -160,18 +160,52 @@ Mismatch
 The gain DAC's legs and diodes give a gain sigma of 0.23, 0.31 and 0.33% at n = 1, 3
 and 5 from the kit's threshold mismatch (dac bench, tt), inside the 0.25% budget for each
 of the two terms. The whole circuit gives much more. The offset bench, run on 30 fixed
-seeds at tt with the extracted halves (signoff run of e048c11), fits the gain at setting
-2.5 from four pairs once the loop has settled: mean 2.60%, sigma 1.43%, so mean plus and
-minus three sigma is -1.68 to 6.88% against the +-3% of the gain_mismatch row. The row is
-missed and listed in signoff/pending.
+seeds at tt with the extracted halves, fits the gain at setting 2.5 from four pairs once
+the loop has settled. The project row gain_mismatch holds mean minus and plus three sigma
+within -3 to +3%.
 
-The cause is not split yet. The suspected main term is the replica lock. Replica C and D
-fire together at lock, so any mismatch in their threshold stages or dump-tie switches
-becomes an Ic error of its delay share of tc. From the offset table below, the threshold
-stage's PMOS alone moves a half's output by about 13 ps sigma (0.44 ps/mV input-referred
-times 2.5, times 12 mV); between C and D that is about 19 ps, or 0.9% of the 2.04 ns of
-the drawn replica, and 0.55% of gain at code 3. The recorded run at codes 1 and 5 (make
-gain-mismatch) has not been run on this circuit.
+``python3 tools/offset_table.py --table gain`` splits the halves' part. It shifts the
+threshold of each device of replicas C and D and of half A in turn, reads the skew
+between C and D on the real cycle and converts it to an Ic error at lock (-0.595 of gain
+per unit of Ic on the first drawn cell), and multiplies by the device's sigma from the
+kit. On the first drawn cell's schematic the replicas' threshold stages gave 0.72% each,
+the tie switches 0.29% each and the starve groups 0.17% each, 1.145% in all
+(doc/gain_table.rst):
+
+.. include:: gain_table.rst
+
+So the loop turns the replicas' timing mismatch into an Ic error, and mismatch between A
+and B (offset) hardly moves the gain. The replicas' threshold stages now have four times
+the area, their tie switches L=0.5, and C and D run on identical cascodes: the table falls
+to 0.52% (threshold stage 0.42, starve groups 0.25, dump devices 0.10, tie switches 0.09,
+inner pairs 0.08; schematic). Offset-bench runs with mismatch in one subcircuit only (8
+seeds each, tt) give 0.53% with the schematic halves, 1.01% with the extracted ones, and
+0.14% from the PFD and pump. The drawn halves double the halves' term; a fixed threshold
+shift in C moves the C-to-D skew 1.3 to 1.7 times as much in the extracted cell, which
+does not account for all of it, and the rest of the cause is not found.
+
+Attempts on the row (30 seeds, tt, extracted halves):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Mean (%)
+     - Sigma (%)
+     - Mean +- 3 sigma (%)
+   * - Gain DAC rebuilt for matching (finding 17), first drawn cell
+     - 2.60
+     - 1.43
+     - -1.68 to 6.88
+   * - Replica threshold stage, tie switches and cascodes
+     - 1.80
+     - 1.32
+     - -2.17 to 5.76
+
+The offset bench without mismatch reads 1.853% on the first drawn cell against the
+amplify bench's 1.69% at the same corner, and the even-order terms of the table add
+0.03%; the rest of the mean's excess over the nominal figure (0.71% on the first drawn
+cell) is not found. The row is missed and listed in signoff/pending.
 
 Offset contributions
 --------------------
@@ -180,22 +214,19 @@ Offset contributions
 A and of its edge buffer in turn (a source in series with its gate, in a copy of the
 netlist under build/), reads the core's output interval at zero input at +5 and -5 mV,
 and multiplies the input-referred slope by the device's threshold sigma from the kit's
-mismatch model (3.356 mV um for nfet_01v8 and 5.856 mV um for pfet_01v8, with the model's
-small-size factors; 0.47% um for the MIM). Half B holds the same devices with the opposite
-sign, so each term counts twice in quadrature. Only threshold mismatch is modelled, as in
-the kit. Core bench fixture, schematic, tt:
+mismatch model (3.356 mV um for nfet_01v8 with the model's small-size factors, 5.856 mV um
+for pfet_01v8 without them; 0.47% um for the MIM). Half B holds the same devices with the
+opposite sign, so each term counts twice in quadrature. Only threshold mismatch is
+modelled, as in the kit. Core bench fixture, schematic, tt, present cell:
 
 .. include:: offset_table.rst
 
-The sum, 10.9 ps, sits between the first cut's 30-seed figure (7.7 ps, schematic) and
-the present one (13.6 ps over 30 seeds, extracted halves, signoff run of e048c11). The
-largest terms are the threshold stage's input PMOS (W=4, L=0.15, 12 mV sigma: 5.3 ps)
-and the dump-tie switches XIS and XNS (W=1, L=0.15, 20 mV sigma: 3.0 and 3.5 ps), then
-the dump devices (1.0 and 1.2 ps). The starve groups, CX and the edge buffers are small.
-So the offset is set by small short-channel devices that were sized for speed and
-headroom, not by the starves as the first cut's notes assumed. The drawn halves' X
-wiring lengthens the ramp by 23%, which raises the whole. No design attempt was made on
-the offset in this issue; the row stays pending with this conclusion.
+The sum, 4.86 ps, sits below the 30-seed figure on the extracted halves (7.26 ps). The
+largest groups are the steering pairs and dumps (3.15 ps, mostly the dump device XND),
+the threshold stage (2.58 ps) and the starve groups (2.35 ps). On the first drawn cell the
+table gave 10.9 ps with the threshold stage at 5.3 ps and the tie switches at 3.0 and
+3.5 ps, against 13.6 ps over 30 seeds; the larger threshold stage and the longer tie
+switches halved both. The drawn halves' wiring raises the whole, as for the gain.
 
 Power-down current
 ------------------

@@ -58,8 +58,11 @@ threshold stage with a short PMOS (threshold 0.72 V slow, 0.90 V typical, 1.09 V
 54 ps sigma with CX = 98 fF and the high clamp; about 10 ps over 16 seeds with CX = 32 fF,
 the AND delay cut to about 120 ps and the lower clamp; about 8 ps over 16 seeds with CX =
 8 fF and a long-channel first edge-buffer stage. The remaining offset follows the same
-seeds whatever the size of the threshold stage, so starve mismatch over the ramp time is
-the likely main term. The row stays open in signoff/pending.
+seeds whatever the size of the threshold stage, so starve mismatch over the ramp time was
+taken for the main term. The offset table later showed otherwise (the threshold stage's
+short PMOS and the tie switches, doc/analysis.rst), and the larger threshold stage and
+longer tie switches made for the gain over mismatch brought the offset from 13.6 to
+7.3 ps (30 seeds, extracted halves). The row stays open in signoff/pending.
 
 **The gain runs high at the fast corner.** The first whole run gave a worst gain error of
 2.50% at tt, 1.54% at ss and 3.55% at ff (setting 2.5 and most codes about 1% higher at
@@ -122,6 +125,27 @@ and D) as mirror images.
 **Replica C and D differed by 28 to 55 ps in the first drawings.** Their two paths had
 different trunk places, and the middle nodes move 5 to 8 ps per fF. Fix: D is drawn with
 its paths exchanged and mirrored, and the middle nodes stay within one column.
+
+**The gain over mismatch was set by the replicas' threshold stages.** The loop turns any
+timing mismatch between replicas C and D into an Ic error. The W=4/2 threshold stage gave
+0.72% of gain sigma in each replica and the W=1 L=0.15 tie switches 0.29% (gain table,
+schematic, tt), and C ran on the W=8 Ic cascode while D ran on the W=16 In one. Fix: a
+threshold stage of four times the area, tie switches at L=0.5, the Ic cascode as wide as
+the In one, and CX at 8 fF to hold the node's total capacitance. The replicas' table
+total fell from 1.13% to 0.52%, the replica skew at equal currents from -3.7 to -0.5 ps
+(replica bench, schematic), and the offset sigma from 13.6 to 7.3 ps (30 seeds,
+extracted). The gain over mismatch moved less than the table: from -1.68 to 6.88% to
+-2.17 to 5.76% (30 seeds, extracted; the entry below).
+
+**The drawn halves double the gain sigma of the schematic.** With mismatch in the halves
+alone, the offset bench gives 1.01% sigma with the extracted halves against 0.53% with the
+schematic (8 seeds each, tt). A fixed threshold shift in C moves the C-to-D skew 1.3 to
+1.7 times as much in the extracted cell (the extracted middle nodes), which is not enough
+to double the sigma. The rest of the cause is not found; the row stays pending.
+
+**The offset table overstated PMOS mismatch.** It applied the nfet's small-size factors to
+the pfet, whose mismatch the kit adds without them, so the PMOS terms were 1.4 to 1.6
+times too high. Fix: the pfet sigma is 5.856 mV um over the square root of WL.
 
 Bias and digitally controlled currents
 ---------------------------------------
