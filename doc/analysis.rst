@@ -260,6 +260,11 @@ and IBIAS from its own source, and averages each supply over 2 us of a transient
    * - Total
      - 4616
 
+The table is from the first drawn cell (commit e048c11). With the present cell's larger
+replica threshold stages, whose short PMOS devices leak, the bench reads 6017 nA for
+tda_core and tda_halves together (3729 nA before) and 6.90 uA in all (commit be5bd52),
+and the wake bench reads 6.84 uA at the VDD pin.
+
 The split between tda_core and tda_halves comes from a scratch copy of the bench in which
 tda_amplifier gives the halves their own supply; the committed bench reads them together
 (3729 nA). The wake bench reads 4.57 uA at the VDD pin (extracted halves, ff, 85 C). The
@@ -317,10 +322,15 @@ in build/crossings.
      - 146, 335
      - 93, 340
      - 154, 319
+   * - replica: skew of C against D at equal currents (ps), delay of C (ns), threshold (V)
+     - -0.2, 1.91, 0.85
+     - -1.0, 2.61, 0.61
+     - -0.3, 2.32, 1.08
 
 Every bench ran and every block worked (schematic; the PFD, pump, comparator, hold and
 preset benches on commit 8107934, whose circuits have not changed since; the bias and
-gain DAC benches on commit df6f922). The gain DAC's leg headroom is the drain-source
+gain DAC benches on commit df6f922; the replica bench on commit be5bd52, the present
+halves). The gain DAC's leg headroom is the drain-source
 voltage of a leg beyond its saturation voltage; the code change from 1 to 5 at 1.62 V
 and 85 C settles in 146 ns, inside the cycle for which READY is low. The comparator has no resistor or capacitor of
 the kit, so its passive crossings equal ss and ff. The pump's 88 ps static offset at
@@ -329,5 +339,6 @@ crossing was not read, so whether it matters is not known. One
 figure stands out at a sign-off corner rather than a crossing: at ss (-40 C) the hold
 bench's Vctrl step when the hold switch closes at wake is 10.4 mV (2.5 mV with the
 passives low), which tracking must remove after a wake at -40 C. The wake row is set at
-85 C; the hold bench gives 0.48 mV at ff and 85 C, and was not run at ss and 85 C. The replica bench has not run at the crossings
-since the halves changed, and is listed in signoff/pending.
+85 C; the hold bench gives 0.48 mV at ff and 85 C, and was not run at ss and 85 C. At tt the replica bench reads -0.5 ps, 2.34 ns and
+0.86 V: the threshold stage's level moves from 0.61 to 1.08 V over the crossings, and C
+and D stay within 1 ps of each other at equal currents.

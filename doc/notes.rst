@@ -137,6 +137,15 @@ total fell from 1.13% to 0.52%, the replica skew at equal currents from -3.7 to 
 extracted). The gain over mismatch moved less than the table: from -1.68 to 6.88% to
 -2.17 to 5.76% (30 seeds, extracted; the entry below).
 
+**The larger threshold stage cost power.** With the replicas' threshold stages at four
+times the area, active power rose from 1.488 to 1.4997 mW at tt (amplify bench, extracted
+halves, signoff run of be5bd52), 0.3 uW under the 1.5 mW limit: X ramps slowly through
+the wider inverter and its crossing current grows. Its two W=8 L=0.15 PMOS devices also
+leak, and the power-down current rose from 4.57 to 6.84 uA at ff and 85 C (wake bench,
+same run; a stretch row). The sleep bench puts the rise in tda_amplifier (6.02 against
+3.73 uA, ff, schematic), where the halves are the only change. Not mended yet: a threshold stage with a longer PMOS, now
+possible without the clamp, would cut both and keep the area.
+
 **The drawn halves double the gain sigma of the schematic.** With mismatch in the halves
 alone, the offset bench gives 1.01% sigma with the extracted halves against 0.53% with the
 schematic (8 seeds each, tt). A fixed threshold shift in C moves the C-to-D skew 1.3 to

@@ -75,46 +75,50 @@ tda_core as a block of its own.
 
 ## Results
 
-The whole-circuit figures come from `signoff run signoff/tda.toml` on commit e048c11 (the
-circuit of this release; later commits changed only the pending list, a fault patch's
-context and bench time-outs), with the four half cells simulated as their extracted
-layout (capacitance only) and every other block as its schematic. The corners are tt
-(1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, 85 C); wake and power-down are at 85 C.
+The whole-circuit figures come from `signoff run signoff/tda.toml` on commit be5bd52 (the
+circuit of this release; later commits changed documents and the pending list), with the
+four half cells simulated as their extracted layout (capacitance only) and every other
+block as its schematic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff
+(1.98 V, 85 C); wake and power-down are at 85 C.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Gain error at setting 2.5 | at most 3% | 1.69% tt, 1.39% ss, 1.57% ff | met |
-| Worst gain error over codes 0 to 7, typical | at most 3% | 1.71% (code 6) | met |
-| Worst gain error over codes 0 to 7, every corner | at most 3% | 1.71% tt, 1.44% ss, 2.61% ff (code 1) | met |
-| Deviation from the best-fit line, +-100 ps | at most 2% | 0.093% (code 1) | met |
-| Input-referred offset, sigma of 30 seeds | at most 6 ps | 13.6 ps | missed, pending |
-| Enable to READY | at most 10 us | 4.65 to 4.66 us | met |
-| Gain error in the first cycles after READY | at most 3% | 1.69% tt, 1.39% ss, 1.57% ff | met |
-| Wake after 100 us of power-down | at most 2 us | 2.16 us ss, 1.96 us ff | missed at ss, pending |
-| Replica loop, ratio of successive errors | 0 to 0.9 | 0.26 ss to 0.66 ff | met |
-| Active power | at most 1.5 mW | 1.493 mW (idle 1.478 mW) | met, 0.5% margin |
+| Gain error at setting 2.5 | at most 3% | 1.26% tt, 1.22% ss, 1.16% ff | met |
+| Worst gain error over codes 0 to 7, typical | at most 3% | 1.28% (code 6) | met |
+| Worst gain error over codes 0 to 7, every corner | at most 3% | 1.28% tt, 1.52% ss (code 5), 2.81% ff (code 1) | met, 0.2% margin at ff |
+| Deviation from the best-fit line, +-100 ps | at most 2% | 0.093% (code 4) | met |
+| Input-referred offset, sigma of 30 seeds | at most 6 ps | 7.26 ps | missed, pending |
+| Enable to READY | at most 10 us | 4.65 us at every corner | met |
+| Gain error in the first cycles after READY | at most 3% | 1.26% tt, 1.22% ss, 1.16% ff | met |
+| Wake after 100 us of power-down | at most 2 us | 1.16 us ss, 0.96 us ff | met |
+| Replica loop, ratio of successive errors | 0 to 0.9 | 0.29 ss, 0.48 tt, 0.63 ff | met |
+| Active power | at most 1.5 mW | 1.4997 mW (idle 1.481 mW) | met, 0.3 uW margin |
 | Gain DAC amplifier, phase margin | at least 45 degrees | 55.8 ff to 85.4 ss | met |
 | Pump servo, phase margin | at least 45 degrees | 74.8 to 75.7 | met |
-| First pair after a code change with READY high, off by over 3% (own row) | 0 | 0 (READY low for the 5 changes of n; 1.59% for the 2 that keep n) | met |
-| Gain over mismatch at setting 2.5, mean +- 3 sigma of 30 seeds (own row) | -3 to +3% | -1.68 to 6.88% (mean 2.60%, sigma 1.43%) | missed, pending |
-| Power-down current (stretch) | at most 1 uA | 4.57 uA at ff | missed, gates nothing |
+| First pair after a code change with READY high, off by over 3% (own row) | 0 | 0 (READY low for the 5 changes of n; at most 1.17% for the 2 that keep n) | met |
+| Gain over mismatch at setting 2.5, mean +- 3 sigma of 30 seeds (own row) | -3 to +3% | -2.17 to 5.76% (mean 1.80%, sigma 1.32%) | missed, pending |
+| Power-down current (stretch) | at most 1 uA | 6.84 uA at ff | missed, gates nothing |
 | Model agreement, model linearity, logic bench, flow | | not built | pending |
 
 Gain error by code, in percent (amplify bench, same run):
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.68 | -0.96 | 1.30 | 1.69 | 1.62 | 1.64 | 1.71 | 1.68 |
-| ss | 1.38 | 0.77 | 1.35 | 1.39 | 1.44 | 1.34 | 1.38 | 1.37 |
-| ff | 1.56 | -2.61 | 0.65 | 1.57 | 1.71 | 1.80 | 1.62 | 1.56 |
+| tt | 1.26 | -0.53 | 1.12 | 1.26 | 1.10 | 0.97 | 1.28 | 1.26 |
+| ss | 1.19 | 1.07 | 1.21 | 1.22 | 1.34 | 1.52 | 1.21 | 1.20 |
+| ff | 1.15 | -2.81 | 0.34 | 1.16 | 1.22 | 1.16 | 1.18 | 1.15 |
+
+Two rows are met with little margin. Active power printed 1.5 mW (1.4997 mW read from the
+same waveform): the replicas' larger threshold stages, which brought the offset from 13.6
+to 7.3 ps, added 12 uW of crossing current. Code 1 at ff reads -2.81%. The power-down
+current rose from 4.57 to 6.84 uA (ff, 85 C) with the same threshold stages, whose short
+PMOS devices leak; the row is a stretch row.
 
 The drawn halves (signoff/tda_halves.toml, same run) pass DRC with no error in the kit's
 KLayout deck and in Magic's full rules, match the schematic in LVS, and meet their own
-row: replica C's current-starved delay is 2.04 ns (tt), 2.69 ns (ss) and 1.78 ns (ff),
-at least 0.9 ns. The cell is 91.4 by 276.7 um with 1832 fF of wiring; its planted fault
-(a missing via from X_C to its capacitor) fails LVS. Against the schematic, the wiring
-lengthens the delay by 23%, and replica C fires 9.2 ps before D at equal currents (tt),
-against 3.4 ps on the schematic.
+row: replica C's current-starved delay is 2.39 ns (tt), 2.72 ns (ss) and 2.33 ns (ff),
+at least 0.9 ns. The cell is 91.4 by 298.2 um with 2121 fF of wiring; its planted fault
+(a missing via from X_C to its capacitor) fails LVS.
 
 ![tda_halves](doc/layout_halves.png)
 
