@@ -177,9 +177,9 @@ The third review read the first whole circuit, its benches and its CI figures.
        currents to their dumps, then cuts the X side and pulls X down.
      - Kicks bench (``make block-kicks``), real cycle and loads, schematic. The old cell
        gave 2.17, 0.94 and 1.63 mV (Vctrl, vgain, vref, tt) and 4.40, 0.90, 0.94 mV (ff).
-       The new cell: 0.020, 0.065, 0.013 mV (tt); 0.023, 0.051, 0.010 mV (ff); 0.106,
-       0.296, 0.047 mV (ss, code 5), over the 0.1 mV budget and listed in signoff/pending
-       (bias-kicks). doc/analysis.rst, Bias kicks
+       The new cell: 0.020, 0.065, 0.013 mV (tt); 0.023, 0.051, 0.010 mV (ff); at ss and
+       code 5, with the In cascode at W=16, 0.125, 0.275, 0.038 mV, over the 0.1 mV budget
+       and listed in signoff/pending (bias-kicks). doc/analysis.rst, Bias kicks
    * - 17
      - The gain DACs' 8 um2 legs and single 20 um2 diodes gave a gain sigma of 0.7 to 1.1%.
      - Serious
@@ -187,8 +187,10 @@ The third review read the first whole circuit, its benches and its CI figures.
        units at the starve current, legs opened in sleep while VLEG stays biased.
      - DAC bench: gain sigma from the kit's threshold mismatch 0.23, 0.31 and 0.33% at
        n = 1, 3 and 5 (tt, legs and diodes together). Offset bench, row gain_mismatch (30 seeds, tt, extracted halves): -1.68 to
-       6.88%, missed, listed in signoff/pending with the suspected cause; the recorded run
-       at codes 1 and 5 (make gain-mismatch) is not run yet
+       6.88% on the first drawn cell, -2.17 to 5.76% with the replicas' larger threshold
+       stages (signoff run of be5bd52), missed and listed in signoff/pending; gain table
+       (doc/analysis.rst, Mismatch); the recorded run at codes 1 and 5 is in
+       doc/analysis.rst
    * - 18
      - The first pair after a code change was 18% (tt) to 19% (ff) off while READY was
        high.
@@ -197,7 +199,7 @@ The third review read the first whole circuit, its benches and its CI figures.
        0.3% within 146 ns at every corner, inside the 320 ns to the next pair.
      - Amplify bench, row code_change (first pairs with READY high that miss 3%), every
        corner; logic bench (failures = 0); DAC bench: 119, 105 and 139 ns from code 1 to 5
-       (tt, ss, ff). Row code_change met at every corner (signoff run of e048c11, extracted halves)
+       (tt, ss, ff). Row code_change met at every corner (signoff run of be5bd52, extracted halves)
    * - 19
      - The planned model fault could not fail a row, and the gain DAC's amplifier and the
        pump's servo had no stability row.
@@ -205,7 +207,7 @@ The third review read the first whole circuit, its benches and its CI figures.
      - Stability bench with Tian's probe at port pairs that tda_top joins; the model fault
        is one unit off a DAC leg, built with the model.
      - Stability bench, rows dac_stability and servo_stability: gain DAC 69.4, 85.4 and 55.8 degrees, pump servo 75.6, 75.7 and 74.8
-       degrees (tt, ss, ff, signoff run of e048c11). The
+       degrees (tt, ss, ff, signoff runs of e048c11 and be5bd52). The
        model fault is not built yet (listed in signoff/pending, model).
    * - 20
      - CI could not stay near 30 minutes with a separate 30-seed gain bench, the model
@@ -220,8 +222,9 @@ The third review read the first whole circuit, its benches and its CI figures.
      - Minor
      - Every bench feeds IBIAS from its own supply.
      - Sleep bench, current by block (doc/analysis.rst): 4.6 uA at ff and 85 C, of which
-       2.5 uA in tda_core's short-channel buffers and 1.2 uA in the halves. Wake bench at the VDD pin: 4.57 uA (ff, 85 C, extracted halves), against
-       the 1 uA stretch row
+       2.5 uA in tda_core's short-channel buffers and 1.2 uA in the halves. Wake bench at the VDD pin: 4.57 uA on the first drawn cell and 6.84 uA
+       with the replicas' larger threshold stages (ff, 85 C, extracted halves, signoff run
+       of be5bd52), against the 1 uA stretch row
    * - 22
      - The reference DAC steered five idle legs (25 uA) to VSS all the time.
      - Minor
@@ -255,3 +258,16 @@ Faults that the benches showed in the built circuit, outside the reviews.
      - Logic bench 0 failures (5 without the fix). Wake 1.16 us at ss and 0.96 us at ff,
        85 C (wake bench, extracted halves, branch run before the merge); first tracking
        step +0.37 mV at ss, 85 C (wake block bench, schematic)
+   * - B2
+     - The replica loop turned timing mismatch between replicas C and D into an Ic error:
+       their short threshold-stage PMOS and W=1 tie switches gave 1.1% of gain sigma, and
+       C and D ran on cascodes of different widths.
+     - Serious
+     - Threshold stage at four times the area, tie switches at L=0.5, the Ic cascode as
+       wide as the In one.
+     - Gain table (``python3 tools/offset_table.py --table gain``); offset bench, rows
+       offset and gain_mismatch; replica bench
+     - Table 1.145% to 0.52% (schematic); 30 seeds (extracted): gain -1.68 to 6.88% to
+       -2.17 to 5.76%, offset 13.6 to 7.26 ps; replica skew -3.7 to -0.5 ps (tt). Both rows
+       still missed: the drawn halves double the halves' gain sigma (1.01% against 0.53%,
+       8 seeds), cause not found
