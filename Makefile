@@ -138,7 +138,7 @@ sizing:
 .PHONY: sizing
 
 # gain over mismatch at codes 1 and 5: the offset bench's 30 seeds at the corner with the
-# largest systematic gain error, recorded in doc/mismatch.rst
+# largest systematic gain error, recorded in doc/analysis.rst (Mismatch)
 MISMATCH_CORNER ?= ff
 gain-mismatch: build
 	signoff sim signoff/tda.toml offset --corner $(MISMATCH_CORNER) --samples 30 --at code=1,5 \
