@@ -158,10 +158,11 @@ script and, through signoff, DRC and extraction), Netgen, KLayout (DRC and the p
 the SKY130 kit under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI.
 
 CI took 49 minutes (2912 s) on this machine's 8 cores in the clean-clone run of commit
-7d1726e, with an empty HOME: sign-off simulation took 45 minutes of that (spec 2679 s,
-planted pump fault 206 s), the drawn halves' configuration under a minute. The amplify
-bench (22.4 us of circuit time at each of three corners, about 43 minutes each with the
-other benches sharing the cores) is the longest, so its time-out is 90 minutes. This is
-over the 30 minutes that CI aims at: the circuit has grown (cascodes, fired stages,
-larger gain DAC, extracted halves) and the offset bench now also fits the gain on each of
-its 30 seeds. A 2-core machine would need about three times as long.
+7d1726e, with an empty HOME. The whole `make test` of commit be5bd52, run in the work
+tree while block benches and a 30-seed run shared the machine, took 55 minutes: spec
+3056 s, the planted pump fault 227 s, the drawn halves' configuration under a minute. The
+amplify bench (22.4 us of circuit time at each of three corners, about 45 minutes each
+with the other benches sharing the cores) is the longest, so its time-out is 90 minutes.
+This is over the 30 minutes that CI aims at: the circuit has grown (cascodes, fired
+stages, larger gain DAC, extracted halves) and the offset bench now also fits the gain on
+each of its 30 seeds. A 2-core machine would need about three times as long.
