@@ -15,7 +15,12 @@ Gain table: the devices of half A and of replicas C and D, shifts of one sigma, 
 its nominal value; two runs with Vctrl's fixture current 1% apart give the gain and the skew
 per unit of Ic, which turn each run's skew into the gain at lock. Half B counts as A.
 
-    python3 tools/offset_table.py [--table offset|gain] [--corner tt] [--jobs 4] [--write FILE]
+Seeds table: the C-to-D skew of the replicas alone on the gain table's fixture, over fixed
+seeds of the kit's own mismatch, switched on in the halves only (through copies of the kit's
+device models), turned into the gain at lock by the same calibration. It checks the gain
+table's sum for replicas C and D without its linear, threshold-only reading.
+
+    python3 tools/offset_table.py [--table offset|gain|seeds] [--corner tt] [--jobs 4] [--write FILE]
 """
 
 import argparse
@@ -118,6 +123,83 @@ def sigma(model, parameters):
         # the pfet model scales its process shift by the small-size factors, not its mismatch
         return base
     return base * (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
+
+
+def flat_map(schematic_text, flat_text):
+    """{(instance, device): extracted line index} for a flat tda_halves, and the devices whose
+    model, W, L, nf or mult differ from the schematic's. Nodes inside a half are x<half>_<node>;
+    the extractor's unnamed nets (net_...) match any node."""
+    halves = {}
+    for line in logical_lines(schematic_text):
+        words = line.split()
+        if words and words[-1] == "tda_half" and words[0] in ("XA", "XB", "XC", "XD"):
+            halves[words[0]] = words[1:-1]
+    ports = next(line.split()[2:] for line in logical_lines(schematic_text)
+                 if line.startswith(".subckt tda_half "))
+    inner_nets = {connections[0] for connections in halves.values()}
+    flat = logical_lines(flat_text)
+    extracted = []
+    for k, line in enumerate(flat):
+        words = line.split()
+        if words and words[0][0] in "Xx":
+            model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+            if model:
+                index = words.index(model)
+                parameters = {name.lower(): value for name, value in
+                              (word.split("=", 1) for word in words[index + 1:] if "=" in word)}
+                extracted.append((k, model.removeprefix("sky130_fd_pr__"), words[1:index], parameters))
+    found, differences, taken = {}, [], set()
+    for instance, connections in halves.items():
+        port_map = dict(zip(ports, connections))
+        half = instance[1].lower()
+        # an unnamed net, once matched, holds its match (a footer follows its starve unit)
+        resolved = {}
+        for device, model, nodes, parameters in subckt_devices(schematic_text, "tda_half"):
+            def expected(node):
+                net = port_map.get(node)
+                if net is None:
+                    return resolved.get(node, f"x{half}_{node.lower()}")
+                return net.lower() if net in inner_nets else net
+            want = [expected(node) for node in nodes]
+            size = {name.lower(): value for name, value in parameters.items() if name.lower() in ("w", "l")}
+
+            def fits(terminals):
+                """The terminals in the schematic's order (drain and source may swap), or None."""
+                if len(terminals) != len(want):
+                    return None
+                orders = [terminals]
+                if len(terminals) == 4:
+                    orders.append([terminals[2], terminals[1], terminals[0], terminals[3]])
+                return next((order for order in orders if all(have == need or have.startswith("net_") and
+                             need not in resolved.values() for have, need in zip(order, want))), None)
+            candidates = [row for row in extracted if row[0] not in taken and row[1] == model
+                          and all(float(row[3].get(name, 0)) == float(value) for name, value in size.items())
+                          and fits(row[2])]
+            if not candidates:
+                raise RuntimeError(f"{instance}:{device} has no device in the extracted netlist")
+            # parallel units match alike: the first free one stands for the unit
+            k, _, terminals, found_parameters = candidates[0]
+            taken.add(k)
+            terminals = fits(terminals)
+            resolved.update({node: have for node, have in zip(nodes, terminals) if have.startswith("net_")})
+            found[(instance, device)] = k
+            for name in ("nf", "mult", "m"):
+                if float(found_parameters.get(name, 1)) != float(parameters.get(name, 1)):
+                    differences.append(f"{instance}:{device} {name}")
+    return found, differences
+
+
+def probe_flat(flat_text, index, model):
+    """The flat netlist with the shift on the device of line `index`."""
+    lines = logical_lines(flat_text)
+    words = lines[index].split()
+    if model == "cap_mim_m3_1":
+        lines[index] = re.sub(r"\bw=([\d.]+)", lambda match: f"w={{{match[1]}*(1+probe)}}", lines[index])
+    else:
+        gate = words[2]
+        words[2] = f"{gate}_probe{index}"
+        lines[index] = " ".join(words) + f"\nVPROBE {gate}_probe{index} {gate} {{probe}}"
+    return "\n".join(lines) + "\n"
 
 
 def probe_copy(text, cell, device, model, instance):
@@ -240,6 +322,83 @@ REPLICA_RUN = """echo "run {name} 0 interval_ps = 0 skew_ps = $&skew"
 """
 
 
+# the kit's device models whose mismatch the seeds table switches on in the halves
+COMBINED = Path("/opt/pdk/sky130A/libs.tech/combined/continuous")
+MISMATCH_MODELS = [("models_fet.spice", "sky130_fd_pr__nfet_01v8"), ("models_fet.spice", "sky130_fd_pr__pfet_01v8"),
+                   ("models_capacitors.spice", "sky130_fd_pr__cap_mim_m3_1")]
+
+
+def mismatch_models(folder):
+    """Copies of the halves' device models, named NAME_mm, with the mismatch switch on."""
+    text = []
+    for file, name in MISMATCH_MODELS:
+        lines = (COMBINED / file).read_text().splitlines()
+        start = next(k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line))
+        end = next(k for k in range(start, len(lines)) if re.match(rf"\.ends\s+{name}\b", lines[k]))
+        block = "\n".join(lines[start:end + 1]).replace("MC_MM_SWITCH", "1")
+        text.append(re.sub(rf"\b{name}\b", f"{name}_mm", block))
+    path = folder / "mismatch_models.spice"
+    path.write_text("\n".join(text) + "\n")
+    return path
+
+
+def seeds_jobs(corner, core_text, halves_text, count, pairs=False):
+    """With pairs, each seed also runs the +-100 ps pairs, so that A and B count too."""
+    folder = BUILD / (f"seeds_pairs_{corner.stem}" if pairs else f"seeds_{corner.stem}")
+    folder.mkdir(parents=True, exist_ok=True)
+    models = mismatch_models(folder)
+    with_mismatch = f".include {models}\n" + re.sub(r"\b(sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1))\b",
+                                                    r"\1_mm", halves_text)
+    jobs = []
+    calibration = BUILD / f"seeds_{corner.stem}" / "calibration"
+    seed_pairs = GAIN_PAIRS_A if pairs else ()
+    calibration.mkdir(parents=True, exist_ok=True)
+    runs = gain_run("up", 0, 1 + IC_STEP, pairs=()) + gain_run("down", 0, 1 - IC_STEP, pairs=()) + \
+        gain_run("nominal", 0, pairs=()) + gain_run("pairs", 0)
+    jobs.append(("calibration", calibration, deck("seeds", "calibration", calibration, corner, core_text, halves_text,
+                                                  GAIN_SOURCES, runs), 3 + len(GAIN_PAIRS_PS)))
+    for seed in range(1, count + 1):
+        run_folder = folder / f"seed_{seed}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        text = deck("seeds", f"seed {seed}", run_folder, corner, core_text, with_mismatch, GAIN_SOURCES,
+                    gain_run("seed", 0, pairs=seed_pairs))
+        # the seed must be set before the netlist's random draws are made
+        text = text.replace("\n.include", f"\n.option seed={seed}\n.include", 1)
+        jobs.append((f"seed {seed}", run_folder, text, max(1, len(seed_pairs))))
+    return jobs
+
+
+def seeds_table(jobs, results, label, write):
+    calibration, results = results[0], results[1:]
+    skew = {name: calibration[(name, 0.0)][1] for name in ("up", "down", "nominal")}
+    gain, _ = fitted(calibration, "pairs")
+    skew_per_ic = (skew["up"] - skew["down"]) / (2 * IC_STEP)
+    # G = 1 + In/Ic at lock: a relative change of Ic moves G by -(G - 1)
+    gain_per_skew = -100 * (gain - 1) / gain / skew_per_ic
+    reference, _ = fitted(calibration, "pairs", GAIN_PAIRS_A)
+    errors = []
+    for (name, *_), found in zip(jobs[1:], results):
+        seed_gain, seed_skew = fitted(found, "seed")
+        # replicas alone: the lock's part; with pairs: the pair's gain, moved by the lock
+        direct = 0.0 if seed_gain is None else 100 * (seed_gain - reference) / reference
+        errors.append(direct + gain_per_skew * (seed_skew - skew["nominal"]))
+        print(f"{name:8s} skew {seed_skew:8.2f} ps  direct {direct:7.3f} %  gain at lock {errors[-1]:7.3f} %")
+    mean = sum(errors) / len(errors)
+    sigma_value = math.sqrt(sum((error - mean) ** 2 for error in errors) / (len(errors) - 1))
+    print(f"calibration: {skew_per_ic:.0f} ps per unit of Ic, {gain_per_skew:.4f} % of gain per ps")
+    print(f"seeds = {len(errors)}")
+    print(f"replica_gain_mean_pct = {mean:.3f}")
+    print(f"replica_gain_sigma_pct = {sigma_value:.3f}")
+    if write:
+        # one line a run: the schematic's and the extracted halves' runs share the file
+        path = Path(write)
+        if not path.exists():
+            path.write_text(".. generated by tools/offset_table.py --table seeds; do not edit\n\n")
+        with open(path, "a") as file:
+            file.write(f"- {label}: {len(errors)} seeds, gain error at lock mean {mean:.3f}%, "
+                       f"sigma {sigma_value:.3f}%\n")
+
+
 def gain_run(name, probe, scale=1, pairs=GAIN_PAIRS_PS):
     """Runs of one shift: a pair each, or the replicas alone when pairs is empty."""
     if not pairs:
@@ -351,8 +510,13 @@ def offset_table(devices, results, write):
         Path(write).write_text("\n".join(text))
 
 
-def gain_jobs(corner, core_text, halves_text):
+def gain_jobs(corner, core_text, halves_text, schematic_text):
     jobs, devices = [], []
+    flat = None
+    if not re.search(r"^\.subckt\s+tda_half\s", halves_text, flags=re.M):
+        # an extracted, flat tda_halves: each schematic device is found by its nets
+        flat, differences = flat_map(schematic_text, halves_text)
+        print(f"extracted netlist: {len(flat)} devices matched, parameters that differ: {differences or 'none'}")
     folder = BUILD / f"gain_{corner.stem}" / "calibration"
     folder.mkdir(parents=True, exist_ok=True)
     # Ic 1% apart, the loop's own control, and the nominal, at no shift
@@ -362,7 +526,7 @@ def gain_jobs(corner, core_text, halves_text):
     for instance, half, unused in GAIN_HALVES:
         # a replica's devices move the gain through the lock alone; A's through the pair's gain
         pairs = GAIN_PAIRS_A if instance == "XA" else ()
-        for device, model, _, parameters in subckt_devices(halves_text, "tda_half"):
+        for device, model, _, parameters in subckt_devices(halves_text if flat is None else schematic_text, "tda_half"):
             if unused and re.match(unused, device):
                 continue
             group = next((title for title, pattern in GAIN_GROUPS if re.match(pattern, device)), "Other")
@@ -372,7 +536,10 @@ def gain_jobs(corner, core_text, halves_text):
                 continue
             folder = BUILD / f"gain_{corner.stem}" / f"{instance}_{device}"
             folder.mkdir(parents=True, exist_ok=True)
-            probed = probe_copy(halves_text, "tda_half", device, model, instance)
+            if flat is None:
+                probed = probe_copy(halves_text, "tda_half", device, model, instance)
+            else:
+                probed = probe_flat(halves_text, flat[(instance, device)], model)
             runs = gain_run("high", shift, pairs=pairs) + gain_run("low", -shift, pairs=pairs)
             jobs.append((f"{instance}:{device}", folder, deck("gain", f"{instance}:{device}", folder, corner, core_text, probed,
                                                          GAIN_SOURCES, runs), 2 * max(1, len(pairs))))
@@ -478,12 +645,15 @@ def gain_table(devices, results, write, label):
 def main():
     global BUILD
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--table", choices=("offset", "gain"), default="offset")
+    parser.add_argument("--table", choices=("offset", "gain", "seeds"), default="offset")
+    parser.add_argument("--seeds", type=int, default=30, help="fixed seeds of the seeds table")
+    parser.add_argument("--pairs", action="store_true", help="seeds table: run the pairs too, so that A and B count")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", help="devices whose instance:name matches this pattern (gain table, while working)")
     parser.add_argument("--halves", default=str(ROOT / "design" / "tda_halves.spice"),
-                        help="a candidate tda_halves netlist in place of the design's (while working)")
+                        help="a candidate tda_halves netlist in place of the design's, or the extracted one "
+                             "(build/extracted/tda_halves.spice)")
     parser.add_argument("--reuse", action="store_true", help="read the log of a deck that has not changed")
     parser.add_argument("--folder", default=str(ROOT / "build" / "offset_table"), help="folder for the runs")
     parser.add_argument("--write", help="reStructuredText file for the table")
@@ -497,10 +667,17 @@ def main():
     core_text = (ROOT / "design" / "tda_core.spice").read_text()
     halves_text = Path(arguments.halves).read_text()
 
+    if arguments.table == "seeds":
+        jobs = seeds_jobs(corner, core_text, halves_text, arguments.seeds, arguments.pairs)
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            results = list(pool.map(lambda job: run(job, arguments.reuse), jobs))
+        seeds_table(jobs, results, arguments.label or f"{Path(arguments.halves).name}, {arguments.corner}", arguments.write)
+        return 0
     if arguments.table == "offset":
         jobs, devices = offset_jobs(corner, core_text, halves_text)
     else:
-        jobs, devices = gain_jobs(corner, core_text, halves_text)
+        schematic_text = (ROOT / "design" / "tda_halves.spice").read_text()
+        jobs, devices = gain_jobs(corner, core_text, halves_text, schematic_text)
         if arguments.only:
             devices = [device for device in devices if re.search(arguments.only, device[0])]
             keys = {device[0] for device in devices} | {device[3] for device in devices}
