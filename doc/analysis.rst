@@ -178,11 +178,25 @@ So the loop turns the replicas' timing mismatch into an Ic error, and mismatch b
 and B (offset) hardly moves the gain. The replicas' threshold stages now have four times
 the area, their tie switches L=0.5, and C and D run on identical cascodes: the table falls
 to 0.52% (threshold stage 0.42, starve groups 0.25, dump devices 0.10, tie switches 0.09,
-inner pairs 0.08; schematic). Offset-bench runs with mismatch in one subcircuit only (8
-seeds each, tt) give 0.53% with the schematic halves, 1.01% with the extracted ones, and
-0.14% from the PFD and pump. The drawn halves double the halves' term; a fixed threshold
-shift in C moves the C-to-D skew 1.3 to 1.7 times as much in the extracted cell, which
-does not account for all of it, and the rest of the cause is not found.
+inner pairs 0.08; schematic). On the extracted halves the table gives 0.58% for
+the replicas (threshold stage 0.48, starve groups 0.24, dump devices 0.16, tie switches
+0.12): the wiring on the middle and dump nodes raises the dump and tie terms 1.3 to 1.6
+times, and the lock's conversion grows 1.12 times (``--halves
+build/extracted/tda_halves.spice``):
+
+.. include:: gain_table_extracted.rst
+
+The kit's own mismatch, switched on in the halves only on the table's fixture
+(``--table seeds``), agrees with the tables:
+
+.. include:: gain_table_seeds.rst
+
+The whole circuit's sigma is larger than these parts. Offset-bench runs with mismatch in
+one subcircuit only (8 seeds each, tt) gave 0.53% with the schematic halves, 1.01% with
+the extracted ones, and 0.14% from the PFD and pump; with the gain DAC's 0.31%, the parts
+found add to about 0.74% against 1.32% over 30 seeds. The 8-seed doubling may be chance
+(one-sided p of 0.055), and the fixture has no real loop or gain DAC; the rest of the
+whole circuit's sigma is not found.
 
 Attempts on the row (30 seeds, tt, extracted halves):
 

@@ -146,11 +146,19 @@ same run; a stretch row). The sleep bench puts the rise in tda_amplifier (6.02 a
 3.73 uA, ff, schematic), where the halves are the only change. Not mended yet: a threshold stage with a longer PMOS, now
 possible without the clamp, would cut both and keep the area.
 
-**The drawn halves double the gain sigma of the schematic.** With mismatch in the halves
-alone, the offset bench gives 1.01% sigma with the extracted halves against 0.53% with the
-schematic (8 seeds each, tt). A fixed threshold shift in C moves the C-to-D skew 1.3 to
-1.7 times as much in the extracted cell (the extracted middle nodes), which is not enough
-to double the sigma. The rest of the cause is not found; the row stays pending.
+**The extracted halves seemed to double the gain sigma.** Offset-bench runs with
+mismatch in the halves only (8 seeds, tt) gave 0.53% with the schematic halves and 1.01%
+with the extracted ones. The gain table on the extracted halves (tt) sums to 0.58% for
+replicas C and D, against 0.52% on the schematic: the threshold stage is 0.48%, and the
+dump devices and tie switches grow 1.56 and 1.34 times from the wiring on the middle and
+dump nodes (8 to 11 fF). The kit's own mismatch on the table's fixture, switched on in the
+halves only, agrees: C and D give 0.519% (schematic) and 0.540% (extracted) over 30
+seeds, and all four extracted halves 0.662% over 16 seeds. The extracted devices carry
+the schematic's sizes and no nf or mult, so the kit's mismatch reaches them alike. The
+rest of the 1.01% is not found: the 8-seed comparison has a one-sided p of 0.055, and the
+fixture has no real loop or gain DAC. The 30-seed whole-circuit sigma (1.32%) stays above
+the sum of the parts found (about 0.74% with the gain DAC and the pump), for a cause not
+yet found.
 
 **The offset table overstated PMOS mismatch.** It applied the nfet's small-size factors to
 the pfet, whose mismatch the kit adds without them, so the PMOS terms were 1.4 to 1.6
