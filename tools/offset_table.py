@@ -287,6 +287,16 @@ RINA ina0 ina 200
 RINB inb0 inb 200
 """
 
+def rising_edges(edges, start, stop, what):
+    """Control lines that measure the first rise of each (name, node) in a window, or stop the deck."""
+    names = [name for name, _ in edges]
+    lines = [f"let {name} = -1" for name in names]
+    lines += [f"meas tran {name} when v({node})=half rise=1 from={start} to={stop}" for name, node in edges]
+    lines += [f"if {' or '.join(f'{name} < 0' for name in names)}",
+              f'  echo "error: {what} edge was not found"', "  quit 1", "end"]
+    return "\n".join(lines) + "\n"
+
+
 # 4 ps largest step, as in the core bench
 GAIN_RUN = """alterparam probe = {probe}
 alterparam ic_scale = {scale}
@@ -294,26 +304,10 @@ alterparam pair = {pair}
 reset
 tran 100p {stop} 0 4p
 let half = vdd[0]/2
-let tref = -1
-let tfb = -1
-meas tran tref when v(ref)=half rise=1 from=2n to=20n
-meas tran tfb when v(fb)=half rise=1 from=2n to=20n
-if tref < 0 or tfb < 0
-  echo "error: a replica edge was not found"
-  quit 1
-end
-let skew = (tfb - tref)*1e12
+""" + rising_edges([("tref", "ref"), ("tfb", "fb")], "2n", "20n", "a replica") + """let skew = (tfb - tref)*1e12
 """
 
-PAIR_RUN = """let toa = -1
-let tob = -1
-meas tran toa when v(outa)=half rise=1 from=22n to=30n
-meas tran tob when v(outb)=half rise=1 from=22n to=30n
-if toa < 0 or tob < 0
-  echo "error: an output edge was not found"
-  quit 1
-end
-let interval = (tob - toa)*1e12
+PAIR_RUN = rising_edges([("toa", "outa"), ("tob", "outb")], "22n", "30n", "an output") + """let interval = (tob - toa)*1e12
 echo "run {name} {pair_ps} interval_ps = $&interval skew_ps = $&skew"
 """
 
