@@ -96,6 +96,54 @@ this is the suspected cause and has no bench of its own yet. With the drawn halv
 whole circuit's worst code reads 1.71% (tt), 1.44% (ss) and 2.61% (ff, code 1), so the
 gain rows are met (signoff run of e048c11, extracted).
 
+The present cell (replica threshold stage at four times the area, tie switches at L=0.5,
+C and D on identical cascodes; commit be5bd52) at tt, block benches on the schematic with
+the core bench's cascoded bias fixture (``make gain-terms CORNER=tt WHOLE=build/signoff/tda``),
+against the amplify bench on the extracted halves (signoff run of be5bd52):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, code
+     - Conversion
+     - Step
+     - DAC
+     - Lock
+     - Sum
+     - Whole circuit (extracted)
+   * - tt, 1
+     - 1.19
+     - -0.08
+     - 0.00
+     - 0.00
+     - 1.11
+     - -0.53
+   * - tt, 3
+     - 0.88
+     - 1.04
+     - 0.00
+     - 0.00
+     - 1.93
+     - 1.26
+   * - tt, 5
+     - 0.11
+     - 0.83
+     - 0.01
+     - 0.01
+     - 0.96
+     - 0.97
+
+With C and D on identical cascodes the lock term has gone (0.004% against 0.41% at code
+3), and the DAC term stays near zero. The conversion term rose by 0.3% at codes 1 and 3
+and is over its 0.5% budget there, and the step term is 0.8 to 1.0% at codes 3 and 5. The
+schematic terms and the extracted whole circuit agree at code 5 and differ by 1.65% at
+code 1 and 0.67% at code 3: the extracted wiring on the In path's middle and dump nodes,
+whose charge weighs most against the smallest In, is the suspected cause. A core bench
+on the extracted halves (which needs its current probes mapped to the extracted device
+names) has not been run, and the ss and ff terms of the present cell have not been run;
+the row gain-terms stays in signoff/pending. The kicks bench on the present cell reads
+0.021, 0.055 and 0.012 mV at tt (Vctrl, vgain, vref).
+
 Bias kicks
 ----------
 

@@ -33,7 +33,7 @@ def need(found, name, path):
 
 def whole_circuit(folder, corner):
     """codeN_error_pct of the amplify run at this corner, from the run logs under folder."""
-    logs = [path for path in Path(folder).glob("**/amplify/*/run.log") if path.parent.name.split("_")[0] == corner]
+    logs = [path for path in Path(folder).glob("**/amplify/*/post.log") if path.parent.name.split("_")[0] == corner]
     if len(logs) != 1:
         raise SystemExit(f"expected one amplify run at {corner} under {folder}, found {len(logs)}")
     found = figures(logs[0])
