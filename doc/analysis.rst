@@ -197,7 +197,7 @@ Largest movement over the ramps of four cycles, codes 3 and 5, in mV (schematic)
 On the first cut the bench reproduced the review's case: Vctrl -1.65 mV after C fired
 and -3.15 mV more after A and B, vref -3.2 mV after D (tt). The cascoded rows were taken
 before the In cascode was widened from W=8 to W=16. With W=16 the bench reads 0.125,
-0.275 and 0.038 mV at ss (commit df6f922, code 5 during the pair ramp), and on the present
+0.275 and 0.038 mV at ss (commit 56a80a5, code 5 during the pair ramp), and on the present
 cell 0.021, 0.055 and 0.012 mV at tt (commit be5bd52). At ss Vctrl moves 0.12 mV during
 the pair ramp at codes 3 and 5, and vgain 0.27 mV at code 5 (0.045 mV at code 3): at
 1.62 V and 100 uA the In cascode's common node sits near its knee, and the own-edge and
