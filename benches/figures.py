@@ -183,7 +183,11 @@ def wake(waves, vdd):
 def offset(waves, vdd):
     """Input-referred offset from the zero-input pairs, and the gain error from the others, at the fixture's code."""
     pairs, _ = offset_schedule()
-    code = int(os.environ.get("SIGNOFF_CODE", "3"))
+    # signoff passes a swept parameter as a float ("1.0")
+    setting = float(os.environ.get("SIGNOFF_CODE", "3"))
+    code = int(setting)
+    if code != setting or code not in NOMINAL:
+        raise EdgeError(f"code {setting} is not one of the gain codes")
     gain = NOMINAL[code]
     windows = pair_windows(cycle for cycle, _ in pairs)
     inputs = intervals(waves, "v(ina)", "v(inb)", windows, vdd / 2)

@@ -271,6 +271,39 @@ amplify bench's 1.69% at the same corner, and the even-order terms of the table 
 0.03%; the rest of the mean's excess over the nominal figure (0.71% on the first drawn
 cell) is not found. The row is missed and listed in signoff/pending.
 
+The recorded run at codes 1 and 5 (``make gain-mismatch``: the offset bench's 30 seeds
+at ff, the corner with the largest systematic error, code 1 at -2.81%), on the extracted
+halves of commit be5bd52:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Gain error mean (%)
+     - Sigma (%)
+     - Mean +- 3 sigma (%)
+     - Lowest and highest seed (%)
+     - Offset sigma (ps)
+   * - 1
+     - -2.14
+     - 0.91
+     - -4.88 to 0.60
+     - -4.10, -0.55
+     - 9.31
+   * - 5
+     - 1.55
+     - 0.92
+     - -1.21 to 4.31
+     - -0.23, 3.40
+     - 4.53
+
+Both codes miss the +-3% band at ff: code 1 by its systematic error, code 5 by its mean
+and sigma together. The sigma at ff (0.91%) is below the 1.32% at tt and setting 2.5. The
+run's post script first failed on all 60 runs, because signoff passes the swept code as
+"1.0"; the script now reads it as a number and checks that it is a gain code, and the
+figures above come from running it again on the same waveforms
+(build/gain-mismatch/spec/offset/*/post_rerun.log).
+
 Offset contributions
 --------------------
 
