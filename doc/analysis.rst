@@ -266,6 +266,12 @@ Attempts on the row (30 seeds, tt, extracted halves):
      - 1.32
      - -2.17 to 5.76
 
+A third attempt, a threshold stage with long PMOS devices (two W=4 L=0.5), was measured on
+the gain table's fixture only (schematic, replicas alone, 30 seeds of the kit's mismatch):
+sigma 0.501% against 0.519% for the present cell, within the sampling error, while the
+stage's level fell by 0.27 to 0.30 V and code 5 lost 2.4% of conversion. It was not
+landed (doc/notes.rst).
+
 The offset bench without mismatch reads 1.853% on the first drawn cell against the
 amplify bench's 1.69% at the same corner, and the even-order terms of the table add
 0.03%; the rest of the mean's excess over the nominal figure (0.71% on the first drawn

@@ -160,6 +160,24 @@ fixture has no real loop or gain DAC. The 30-seed whole-circuit sigma (1.32%) st
 the sum of the parts found (about 0.74% with the gain DAC and the pump), for a cause not
 yet found.
 
+**A threshold stage with a long PMOS lost its level** (third attempt on the gain over
+mismatch, schematic, not landed). With the clamp gone, the threshold stage was tried with
+two W=4 L=0.5 PMOS and a W=1 L=2 NMOS (4 and 2 um2), for matching, crossing charge and
+leakage. The long pfet_01v8's high threshold holds the stage near 0.8 V DC at tt whatever
+the NMOS, and its weak drive lets X fall further while Y1 rises: X crosses at 0.57 V tt,
+0.34 V ss and 0.81 V ff against 0.86, 0.61 and 1.08 V, and the replica delay grows from
+2.33 to 2.83 ns (tt) and from 2.70 to 3.63 ns (ss) (replica bench). The smaller widths take
+about a third off X's load, and the conversion at code 5 falls from 0.11 to -2.31% (core
+bench, tt). Leakage and crossing charge fell as intended: tda_amplifier draws 3142 against
+6017 nA in power-down (sleep bench, ff), and the replica bench's supply 342.5 against
+345.1 uA (tt). The gain over mismatch hardly moved: sigma 0.501 against 0.519% (replicas
+alone, 30 seeds of the kit's mismatch on the gain table's fixture, schematic, tt); the
+skew sigma rose from 16.7 to 17.9 ps while the slower crossing lowered the gain per ps. At
+L=0.2 (two W=6, NMOS W=4 L=1) the level is 0.76 V tt and 0.48 V ss, the core gain matches
+the present cell's, and the sigma is 0.627%. To land a long PMOS, the stage first needs a
+level that stays on the linear ramp at ss and X's load restored in CX, then the layout,
+DRC, LVS and the whole 30-seed run on the extracted halves.
+
 **The offset table overstated PMOS mismatch.** It applied the nfet's small-size factors to
 the pfet, whose mismatch the kit adds without them, so the PMOS terms were 1.4 to 1.6
 times too high. Fix: the pfet sigma is 5.856 mV um over the square root of WL.
