@@ -87,7 +87,7 @@ XCX X VSS sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * Output threshold stage: short PMOS for a threshold near 0.6 V at the slow corner (a
 * long one puts it below 0.56 V at tt, where the cascodes leave saturation), long NMOS.
 * Four times the first cut's area: the threshold mismatch of replicas C and D sets Ic
-* through the lock, 1.0% of gain sigma each at W=4/2 (gain table, schematic, tt).
+* through the lock: 0.72% of gain sigma each at W=4/2 (gain table, schematic, tt).
 * (two W=8 devices, each within 15 um of an n-tap: LU.3)
 XO1P1 Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XO1P2 Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
