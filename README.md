@@ -157,10 +157,10 @@ Other tools come from the machine image: ngspice 45, Icarus Verilog 13, Magic (t
 script and, through signoff, DRC and extraction), Netgen, KLayout (DRC and the picture) and
 the SKY130 kit under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI.
 
-CI took 49 minutes (2912 s) on this machine's 8 cores in the clean-clone run of commit
-7d1726e, with an empty HOME. The whole `make test` of commit be5bd52, run in the work
-tree while block benches and a 30-seed run shared the machine, took 55 minutes: spec
-3056 s, the planted pump fault 227 s, the drawn halves' configuration under a minute. The
+CI took 45 minutes (2681 s) on this machine's 8 cores in the clean-clone run of commit
+078a355, with an empty HOME and a helper's block benches sharing the machine for its first
+half: spec 2457 s, the planted pump fault 198 s, the drawn halves' configuration under a
+minute. It gave the same figures as the work-tree run of be5bd52 above. The
 amplify bench (22.4 us of circuit time at each of three corners, about 45 minutes each
 with the other benches sharing the cores) is the longest, so its time-out is 90 minutes.
 This is over the 30 minutes that CI aims at: the circuit has grown (cascodes, fired
