@@ -161,7 +161,7 @@ CI took 45 minutes (2681 s) on this machine's 8 cores in the clean-clone run of 
 078a355, with an empty HOME and a helper's block benches sharing the machine for its first
 half: spec 2457 s, the planted pump fault 198 s, the drawn halves' configuration under a
 minute. It gave the same figures as the work-tree run of be5bd52 above. The
-amplify bench (22.4 us of circuit time at each of three corners, about 45 minutes each
+amplify bench (22.4 us of circuit time at each of three corners, 40 to 45 minutes each
 with the other benches sharing the cores) is the longest, so its time-out is 90 minutes.
 This is over the 30 minutes that CI aims at: the circuit has grown (cascodes, fired
 stages, larger gain DAC, extracted halves) and the offset bench now also fits the gain on
