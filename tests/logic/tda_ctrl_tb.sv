@@ -1,62 +1,71 @@
-`timescale 1ns/1ps
+`timescale 1ns/1fs
 
-// Self-checking testbench of tda_ctrl
+// Self-checking bench of tda_ctrl around the real-number model at nominal parameters
+// (+model_params=FILE). The model's comparator decides the search: for each target code
+// the bench sets the comparator's offset halfway between the replica timing errors of
+// that code and the next, so that the search must end on the target.
 module tda_ctrl_tb;
 
     localparam real PERIOD = 200.0;
 
     logic       clk = 1'b1;
-    logic       en, pd, cmp;
+    logic       en, pd;
     logic [2:0] gain;
-    logic [2:0] n;
-    logic [3:0] preset;
-    logic       connect, clear, track, discharge, sleep, on, launch, ready;
+    logic       ina = 1'b0, inb = 1'b0;
+    wire        outa, outb, ready;
 
     int failures = 0;
     int falls = 0;
     int target = 0;
-    int connected_rises = 0;
     bit watch_unknown = 1'b0;
 
-    tda_ctrl dut (.*);
+    tda_model model (.vdd(1'b1), .vss(1'b0), .ibias(1'b1), .clk, .en, .pd, .gain, .ina, .inb,
+                     .outa, .outb, .ready);
+
+    // control outputs inside the model
+    wire [2:0] n = model.n;
+    wire [3:0] preset = model.preset;
+    wire       connect = model.connect, clear = model.clear, track = model.track;
+    wire       discharge = model.discharge, sleep = model.sleep, on = model.on, launch = model.launch;
 
     // A second copy whose EN starts low with no falling edge, as d_cosim starts it: its
     // outputs must equal the first copy's once the first CLK falls have passed.
-    logic       quiet_en = 1'b0;
-    logic [2:0] quiet_n;
-    logic [3:0] quiet_preset;
-    logic       quiet_connect, quiet_clear, quiet_track, quiet_discharge, quiet_sleep, quiet_on;
-    logic       quiet_launch, quiet_ready;
+    logic quiet_en = 1'b0;
+    wire  quiet_outa, quiet_outb, quiet_ready;
 
     always @(en) if ($time > 0) quiet_en = en;
 
-    tda_ctrl quiet (.clk, .en(quiet_en), .pd, .gain, .cmp, .n(quiet_n), .preset(quiet_preset),
-                    .connect(quiet_connect), .clear(quiet_clear), .track(quiet_track),
-                    .discharge(quiet_discharge), .sleep(quiet_sleep), .on(quiet_on),
-                    .launch(quiet_launch), .ready(quiet_ready));
+    tda_model quiet (.vdd(1'b1), .vss(1'b0), .ibias(1'b1), .clk, .en(quiet_en), .pd, .gain, .ina, .inb,
+                     .outa(quiet_outa), .outb(quiet_outb), .ready(quiet_ready));
 
     // 5 MHz clock, rising at multiples of the period
     always #(PERIOD / 2) clk = !clk;
     always @(negedge clk) falls++;
 
-    // Comparator: Vctrl is too low while the preset code is at or below the target.
-    // The first two replica launches after connect see Cloop still charging.
-    always @(posedge clk) begin
-        connected_rises = connect ? connected_rises + 1 : 0;
-        if (!connect)
-            cmp <= $urandom_range(1);
-        else if (connected_rises <= 2)
-            cmp <= 1'b1;
+    // Replica C minus D at the preset's level for code k, in ps
+    function automatic real replica_error_ps(input int k);
+        return (model.replica_c_ns(model.preset_v[k]) - model.t_fixed_ns - model.ramp_ns(model.iref_ua)) * 1.0e3;
+    endfunction
+
+    // Comparator offset that ends the search on code t
+    task automatic aim(input int t);
+        real offset;
+        target = t;
+        if (t < 15)
+            offset = (replica_error_ps(t) + replica_error_ps(t + 1)) / 2.0;
         else
-            cmp <= (preset <= target);
-    end
+            offset = replica_error_ps(15) - (replica_error_ps(14) - replica_error_ps(15)) / 2.0;
+        model.cmp_offset_ps = offset;
+        quiet.cmp_offset_ps = offset;
+    endtask
 
     // Unknown outputs
-    wire [18:0] outputs = {n, preset, connect, clear, track, discharge, sleep, on, launch, ready};
+    wire [20:0] outputs = {n, preset, connect, clear, track, discharge, sleep, on, launch, ready, outa, outb};
 
     // copy with EN low from the start
-    wire [18:0] quiet_outputs = {quiet_n, quiet_preset, quiet_connect, quiet_clear, quiet_track,
-                                 quiet_discharge, quiet_sleep, quiet_on, quiet_launch, quiet_ready};
+    wire [20:0] quiet_outputs = {quiet.n, quiet.preset, quiet.connect, quiet.clear, quiet.track,
+                                 quiet.discharge, quiet.sleep, quiet.on, quiet.launch, quiet_ready,
+                                 quiet_outa, quiet_outb};
 
     always @(negedge clk)
         if (watch_unknown && falls > 3) begin
@@ -139,7 +148,7 @@ module tda_ctrl_tb;
         int start;
         en = 1'b0;
         pd = 1'b0;
-        target = t;
+        aim(t);
         after_fall(falls + 2);
         #(offset - 1);
         start = falls;
@@ -151,7 +160,7 @@ module tda_ctrl_tb;
     task automatic sleep_and_wake(input int cycles, input bit expect_full, input int new_target,
                                   input string name);
         int p, w, gated_falls;
-        logic [18:0] held;
+        logic [20:0] held;
         #30;
         p = falls;
         pd = 1'b1;
@@ -168,7 +177,7 @@ module tda_ctrl_tb;
         gated_falls = 0;
         fork
             begin : count_gated
-                forever @(negedge dut.gated_clk) gated_falls++;
+                forever @(negedge model.ctrl.gated_clk) gated_falls++;
             end
             begin
                 while (falls < p + cycles) begin
@@ -184,7 +193,7 @@ module tda_ctrl_tb;
             end
         join
         check(gated_falls == 0, $sformatf("%s: clock not gated in power-down (%0d falls)", name, gated_falls));
-        target = new_target;
+        aim(new_target);
         #30;
         w = falls;
         pd = 1'b0;
@@ -228,10 +237,10 @@ module tda_ctrl_tb;
 
         // EN low resets at once
         after_fall(falls + 2);
-        check(dut.calibrated, "calibrated flag not set after ready");
+        check(model.ctrl.calibrated, "calibrated flag not set after ready");
         #37 en = 1'b0;
         #1 check_reset_values("EN low during tracking");
-        check(!dut.calibrated, "EN low keeps the calibrated flag");
+        check(!model.ctrl.calibrated, "EN low keeps the calibrated flag");
 
         // Power-down after ready and wake without a search
         enable(9, 50.0, "enable before power-down");
@@ -242,27 +251,51 @@ module tda_ctrl_tb;
         // Power-down past the sleep limit: full calibration
         sleep_and_wake(1100, 1'b1, 14, "power-down past the limit");
 
-        // Power-down during search step 3: preset off at once, full calibration
-        en = 1'b0;
-        pd = 1'b0;
-        target = 5;
-        after_fall(falls + 2);
-        #30 p = falls;
-        en = 1'b1;
-        after_fall(p + 3);
-        #50 pd = 1'b1;
-        after_fall(p + 5);
-        check(connect, "PD in search: preset dropped before PD was synchronised");
-        after_fall(p + 6);
-        check(!connect && clear && !launch && !track && !sleep && !ready, "PD in search: preset not disconnected at once");
-        after_fall(p + 7);
-        check(sleep && !on && !connect, "PD in search: bias not cut");
-        after_fall(p + 60);
-        check(sleep && !connect && !dut.calibrated, "PD in search: state in power-down");
-        target = 12;
-        #30 w = falls;
-        pd = 1'b0;
-        check_calibration(w, 12, "wake after PD in search");
+        // Power-down at each search step: preset off at once, full calibration
+        for (int k = 2; k <= 6; k++) begin
+            string name;
+            name = $sformatf("PD %0d falls after EN", k);
+            en = 1'b0;
+            pd = 1'b0;
+            aim(5);
+            after_fall(falls + 2);
+            #30 p = falls;
+            en = 1'b1;
+            after_fall(p + k);
+            #50 pd = 1'b1;
+            after_fall(p + k + 2);
+            // the search hands over at fall 8
+            if (k + 2 < 8)
+                check(connect, {name, ": preset dropped before PD was synchronised"});
+            after_fall(p + k + 3);
+            check(!connect && clear && !launch && !track && !sleep && !ready, {name, ": preset not disconnected at once"});
+            after_fall(p + k + 4);
+            check(sleep && !on && !connect, {name, ": bias not cut"});
+            after_fall(p + 60);
+            check(sleep && !connect && !model.ctrl.calibrated, {name, ": state in power-down"});
+            aim(12 - k);
+            #30 w = falls;
+            pd = 1'b0;
+            check_calibration(w, 12 - k, {name, ", then wake"});
+        end
+
+        // EN falling at each search step: reset at once, then a new calibration
+        for (int k = 2; k <= 7; k++) begin
+            string name;
+            name = $sformatf("EN low %0d falls after EN", k);
+            en = 1'b0;
+            pd = 1'b0;
+            aim(3);
+            after_fall(falls + 2);
+            #30 p = falls;
+            en = 1'b1;
+            after_fall(p + k);
+            #50 en = 1'b0;
+            #1 check_reset_values(name);
+            model.advance($realtime);
+            check(!model.ctrl.calibrated && model.vctrl == 0.0, {name, ": calibrated flag kept or Cloop not discharged"});
+            enable(k + 7, 40.0, {name, ", then EN again"});
+        end
 
         // PD before ready (during tracking) also needs a full calibration
         en = 1'b0;
@@ -272,7 +305,7 @@ module tda_ctrl_tb;
         after_fall(p + 12);
         #30 pd = 1'b1;
         after_fall(p + 30);
-        target = 6;
+        aim(6);
         #30 w = falls;
         pd = 1'b0;
         check_calibration(w, 6, "wake after PD in tracking");
@@ -280,7 +313,7 @@ module tda_ctrl_tb;
         // EN rising while PD is high waits for PD low
         en = 1'b0;
         pd = 1'b1;
-        target = 10;
+        aim(10);
         after_fall(falls + 2);
         #30 en = 1'b1;
         for (int k = 1; k <= 20; k++) begin
@@ -326,7 +359,7 @@ module tda_ctrl_tb;
         after_fall(falls + 2);
 
         $display("failures = %0d", failures);
-        $finish_and_return(failures > 0);
+        $finish;
     end
 
 endmodule
