@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 main: build
 	signoff sim signoff/tda.toml amplify --corner tt
 
-build: $(BUILD)/tda_ctrl.vvp $(BUILD)/kit/dfxtp_1.spice $(BUILD)/kit/buf_2.spice stimulus-check layout
+build: $(BUILD)/tda_ctrl.vvp $(BUILD)/kit/dfxtp_1.spice $(BUILD)/kit/buf_2.spice stimulus-check layout flow
 
 # drawn halves: Magic's device generators, placed and wired by layout/halves.py
 layout:
@@ -123,10 +123,14 @@ logic-test: rtl/tda_ctrl.sv tests/logic/tda_ctrl_tb.sv
 
 block-ctrl: $(BUILD)/tda_ctrl.vvp
 
+# control logic through the kit's stock OpenROAD flow, into build/flow
+flow:
+	bash flow/run.sh
+
 edges-test:
 	$(PYTHON) -m pytest -q tests
 
-.PHONY: logic-test edges-test
+.PHONY: logic-test edges-test flow
 
 # sizing table: gm/ID and delay sweeps at three corners
 sizing:
