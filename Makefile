@@ -139,10 +139,15 @@ model-params: build
 
 block-ctrl: $(BUILD)/tda_ctrl.vvp
 
+# control logic through the kit's stock OpenROAD flow, into build/flow; signoff's flow bench
+# runs the same script, so that the flow shares the cores with the other benches
+flow:
+	bash flow/run.sh
+
 edges-test:
 	$(PYTHON) -m pytest -q tests
 
-.PHONY: logic-bench logic-test model-params edges-test
+.PHONY: logic-bench logic-test model-params edges-test flow
 
 # sizing table: gm/ID and delay sweeps at three corners
 sizing:
