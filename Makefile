@@ -145,3 +145,14 @@ gain-mismatch: build
 	  --out $(BUILD)/gain-mismatch
 
 .PHONY: gain-mismatch
+
+# datasheet plots from signoff sim runs of amplify and wake at tt, ss, ff in DATASHEET_RUNS{amplify,wake}_CORNER, made from DATASHEET_COMMIT
+DATASHEET_RUNS ?= build/datasheet/
+DATASHEET_COMMIT ?=
+AMPLIFY_RUNS ?= $(foreach corner,tt ss ff,$(corner)=$(DATASHEET_RUNS)amplify_$(corner))
+WAKE_RUNS ?= $(foreach corner,tt ss ff,$(corner)=$(DATASHEET_RUNS)wake_$(corner))
+datasheet-plots:
+	@test -n "$(DATASHEET_COMMIT)" || { echo "datasheet-plots: set DATASHEET_COMMIT to the commit that the runs simulated"; exit 1; }
+	$(PYTHON) tools/datasheet_plots.py --commit $(DATASHEET_COMMIT) --amplify $(AMPLIFY_RUNS) --wake $(WAKE_RUNS) --out doc/plots
+
+.PHONY: datasheet-plots

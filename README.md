@@ -126,6 +126,7 @@ The split of the gain error into its terms, the bias kicks, the offset contribut
 the power-down current by block and the crossings are in doc/analysis.rst; design
 failures and their fixes in doc/notes.rst; the review findings and the runs that cover
 them in doc/design_review.rst.
+The datasheet, with its plots and the runs that gave its figures, is doc/datasheet.rst.
 
 ## Use
 
@@ -144,6 +145,7 @@ logic, the drawn halves and the benches' stimulus), the logic bench, the Python 
 | `make gain-mismatch` | The offset bench's 30 seeds at codes 1 and 5 at ff (MISMATCH_CORNER) |
 | `make sizing` | doc/sizing_table.rst from the gm/ID and delay sweeps |
 | `make review` | The two whole-circuit decks of the design review, once at typical |
+| `make datasheet-plots DATASHEET_COMMIT=... [DATASHEET_RUNS=prefix]` | doc/plots from the runs `signoff sim signoff/tda.toml amplify` and `wake` at tt, ss and ff (`--out PREFIXamplify_tt` and so on); CI does not make them, because the runs take 40 to 60 minutes each |
 
 `python3 tools/offset_table.py --corner tt --write doc/offset_table.rst` rewrites the
 offset contribution table.
@@ -155,7 +157,7 @@ with their reasons.
 
 Other tools come from the machine image: ngspice 45, Icarus Verilog 13, Magic (the layout
 script and, through signoff, DRC and extraction), Netgen, KLayout (DRC and the picture) and
-the SKY130 kit under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI.
+the SKY130 kit under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI. The datasheet plots also need matplotlib from PyPI, which CI does not install.
 
 CI took 45 minutes (2681 s) on this machine's 8 cores in the clean-clone run of commit
 078a355, with an empty HOME and a helper's block benches sharing the machine for its first
