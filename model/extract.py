@@ -303,35 +303,45 @@ def sweep_read(folder, log, name, points, nodes, with_pair):
 # Power-down droop
 
 DROOP_ENTRY = 100e-9
-DROOP_STOP = 60e-6
-DROOP_FROM = 10e-6
+DROOP_SLEEPS = {"droop_short": 5e-6, "droop_long": 25e-6}
+DROOP_SETTLE = 1.5e-6
 
 
-def droop_deck(env, done):
+def droop_deck(env, done, name):
+    """Power-down of a given length with the hold switch open, then wake with it still open.
+
+    With the footers off, the starve drains and footer nodes settle slowly and pull Vctrl
+    through the starve gates, and they give it back at wake; so the droop is the change
+    of Vctrl across a whole power-down, from two lengths, which also cancels the steps at
+    entry and exit."""
     vdd = env["vdd"]
-    asleep = [(0, 0), (DROOP_ENTRY, 0), (DROOP_ENTRY + EDGE, vdd)]
-    awake = [(0, vdd), (DROOP_ENTRY, vdd), (DROOP_ENTRY + EDGE, 0)]
-    # CLK held low: the launch gate is shut in power-down, and 300 idle edges would only cost time
+    wake = DROOP_ENTRY + DROOP_SLEEPS[name]
+    asleep = [(0, 0), (DROOP_ENTRY, 0), (DROOP_ENTRY + EDGE, vdd), (wake, vdd), (wake + EDGE, 0)]
+    awake = [(0, vdd), (DROOP_ENTRY, vdd), (DROOP_ENTRY + EDGE, 0), (wake, 0), (wake + EDGE, vdd)]
+    # CLK held low: the launch gate is shut in power-down, and idle edges would only cost time
     body = fixture(vdd, clock="low", controls={"track": "low", "clear": "high", "launch": "low",
                                                 "sleep": asleep, "on": awake})
     body += f".ic v(vctrl)={done['lock_estimate']:.6f}\n"
     control = f"""save v(vctrl)
-tran 100n {DROOP_STOP:.4e}
-wrdata droop.txt v(vctrl)"""
+tran 50n {wake + DROOP_SETTLE:.4e}
+wrdata {name}.txt v(vctrl)"""
     # junction leakage is a few pA: a 1 pS shunt on each junction would swamp it
-    return deck("droop: Vctrl in power-down, hold switch open", env["header"], env["netlist"], body, control,
-                options=".options gmin=1e-15")
+    return deck(f"{name}: Vctrl across {DROOP_SLEEPS[name] * 1e6:g} us of power-down, hold switch open",
+                env["header"], env["netlist"], body, control, options=".options gmin=1e-15 reltol=1e-5")
 
 
-def droop_read(folder, log, done):
-    waves = read_wrdata(folder / "droop.txt")
+def droop_read(folder, log, done, name):
+    waves = read_wrdata(folder / f"{name}.txt")
     time, vctrl = waves["time"], waves["v(vctrl)"]
-    inside = time >= DROOP_FROM
-    if np.count_nonzero(inside) < 10 or time[-1] < DROOP_STOP * 0.999:
-        raise Failure("droop: the run ends before its window")
-    slope, _ = np.polyfit(time[inside] * 1e6, vctrl[inside] * 1e3, 1)
-    entry = float(np.interp(DROOP_FROM, time, vctrl) - vctrl[0])
-    return {"mv_per_us": float(slope), "entry_mv": entry * 1e3}
+    end = DROOP_ENTRY + DROOP_SLEEPS[name] + DROOP_SETTLE
+    if time[-1] < end * 0.9999:
+        raise Failure(f"{name}: the run ends at {time[-1] * 1e6:.3f} us, before {end * 1e6:.3f} us")
+    final = float(np.interp(end, time, vctrl))
+    earlier = float(np.interp(end - 0.5e-6, time, vctrl))
+    if abs(final - earlier) > 0.05e-3:
+        raise Failure(f"{name}: Vctrl still moves {abs(final - earlier) * 1e3:.3f} mV in the last 0.5 us after wake")
+    asleep = float(np.interp(DROOP_ENTRY + DROOP_SLEEPS[name], time, vctrl))
+    return {"change_mv": (final - vctrl[0]) * 1e3, "asleep_mv": (asleep - vctrl[0]) * 1e3}
 
 
 # Comparator at typical: time offset and its sigma over mismatch
@@ -537,7 +547,10 @@ def main():
         comparator_job("comparator", nominal_leads, False),
         comparator_job("comparator_mismatch", mismatch_leads, True),
         Job("preset_charge", lambda done: preset_charge_deck(env), preset_charge_read),
-        Job("droop", lambda done: droop_deck(env, done), droop_read, needs=["lock_estimate"]),
+        Job("droop_short", lambda done: droop_deck(env, done, "droop_short"),
+            lambda f, log, done: droop_read(f, log, done, "droop_short"), needs=["lock_estimate"]),
+        Job("droop_long", lambda done: droop_deck(env, done, "droop_long"),
+            lambda f, log, done: droop_read(f, log, done, "droop_long"), needs=["lock_estimate"]),
     ]
     done = run_jobs(jobs, folder, min(arguments.parallel, 3))
 
@@ -551,6 +564,8 @@ def main():
     comparator = done["comparator"]["flips_ps"]
     spread = done["comparator_mismatch"]["flips_ps"]
     iref_codes = [currents[f"in_d_code{code}"] for code in (1, 2, 3, 4, 5)]
+    short, long = done["droop_short"], done["droop_long"]
+    droop = (long["change_mv"] - short["change_mv"]) / ((DROOP_SLEEPS["droop_long"] - DROOP_SLEEPS["droop_short"]) * 1e6)
 
     rows = [("vdd_v", vdd), ("vm_v", vm), ("t_fixed_ns", t_fixed), ("cx_ff", cx), ("t_both_ns", at_lock["t_both_ns"])]
     rows += [(f"vctrl_v_{k}", p["vctrl"]) for k, p in enumerate(points)]
@@ -558,7 +573,7 @@ def main():
     rows += [(f"tc_ns_{k}", p["tc_ns"]) for k, p in enumerate(points)]
     rows += [(f"in_ua_{code}", currents[f"in_a_code{code}"]) for code in (1, 2, 3, 4, 5)]
     rows += [("iref_ua", currents["in_d_code2"]), ("lock_offset_ps", lock["offset_ps"]),
-             ("alpha", 1 - done["alpha"]["error_ratio"]), ("droop_mv_per_us", done["droop"]["mv_per_us"])]
+             ("alpha", 1 - done["alpha"]["error_ratio"]), ("droop_mv_per_us", droop)]
     rows += [(f"preset_v_{code}", level) for code, level in enumerate(done["preset_levels"])]
     rows += [("preset_tau_ns", done["preset_charge"]["tau_ns"]), ("cmp_offset_ps", float(comparator[0])),
              ("cmp_sigma_ps", float(np.std(spread, ddof=1)))]
@@ -579,8 +594,10 @@ def main():
         f" {done['lock_estimate']:.5f} V; C minus D over the cycles {np.round(lock['errors_ps'], 2).tolist()} ps",
         f"# alpha: 1 - mean ratio of successive C-to-D errors above 2 ps, loop fixture from {LOOP_START_V} V"
         f" (the loop bench); errors {np.round(errors, 1).tolist()} ps",
-        f"# droop: slope of Vctrl from {DROOP_FROM * 1e6:g} to {DROOP_STOP * 1e6:g} us of power-down"
-        f" (footers off lift Vctrl by {done['droop']['entry_mv']:.1f} mV at entry)",
+        f"# droop: change of Vctrl across a power-down, {DROOP_SETTLE * 1e6:g} us after wake with the hold switch open,"
+        f" {short['change_mv']:.4f} mV after {DROOP_SLEEPS['droop_short'] * 1e6:g} us and {long['change_mv']:.4f} mV"
+        f" after {DROOP_SLEEPS['droop_long'] * 1e6:g} us;",
+        f"#   in power-down itself Vctrl sits {long['asleep_mv']:.1f} mV off (footers off), and gives that back at wake",
         "# preset_tau: CONNECT rise to Vctrl at 63.2% of its settled level, code 8 from 0 V",
         "# comparator: simulated at typical (transistors, resistors and capacitors typical, 27 C, 1.8 V) at every",
         "#   corner; path: tda_core's replica drivers into tda_saff, OC and OD driven from 200 ohm with 60 ps edges;",
