@@ -271,3 +271,15 @@ Faults that the benches showed in the built circuit, outside the reviews.
        -2.17 to 5.76%, offset 13.6 to 7.26 ps; replica skew -3.7 to -0.5 ps (tt). Both rows
        still missed: the drawn halves double the halves' gain sigma (1.01% against 0.53%,
        8 seeds), cause not found
+   * - B3
+     - The control logic loads n when the unsynchronised GAIN equals its last sample. If
+       GAIN changes once, then again right at the CLK fall one cycle later, that compare
+       can resolve differently in each bit of n and in the settle count, loading a code
+       that is neither the old nor the new one for a cycle with READY high.
+     - Minor
+     - None yet: compare two registered samples instead of the pin. Listed in
+       signoff/pending (gain-sampling).
+     - Not covered: the logic bench changes GAIN away from the falls, and Icarus has no
+       metastability
+     - Found while constraining the OpenROAD flow (the SDC bounds the skew between GAIN
+       bits to 10 ns); no failing run
