@@ -43,31 +43,34 @@ written by ``make model-params``, and the logic bench runs on it.
      - Block simulation
    * - vdd_v, vm_v
      - Supply; X at the moment a half's threshold stage output crosses VDD/2
-     - PARAMS
+     - Corner; replica C at the lock point (sweep at lock)
    * - t_fixed_ns, cx_ff
      - Delay that is not the ramp of X; effective capacitance of X
-     - PARAMS
+     - Least-squares fit of replica C's delay against 1/Ic over the eight Vctrl points
    * - t_both_ns
      - Later input edge to the both-high edge
-     - PARAMS
+     - Zero-input pair at the lock point
+   * - step_ps
+     - Step at zero input: the lagging half fires this much later
+     - Loop fixture at lock, code 3, pairs within +-5 ps
    * - vctrl_v_k, ic_ua_k, tc_ns_k
-     - Ic of a half against Vctrl, and replica C's delay there (tc against Ic)
-     - PARAMS
+     - Ic of a half against Vctrl, and replica C's delay from launch there (tc against Ic)
+     - Vctrl held from a stiff source over the preset's range and the lock point; Ic is the DC drain current of half A's starve group, read from the extracted halves' own devices
    * - in_ua_n, iref_ua
      - In(n) of the gain DAC at codes 1 to 5; In(2) of the reference DAC
-     - PARAMS
+     - DC drain currents of half A's and replica D's starve groups, fed by the real bias, gain DAC and cascode bias, Vctrl at the lock estimate
    * - lock_offset_ps, alpha
      - C minus D at lock; share of an error removed each cycle
-     - PARAMS
+     - Loop fixture: six cycles from the DC lock estimate; from 0.86 V, one minus the mean ratio of successive errors above 2 ps (the loop bench's method)
    * - droop_mv_per_us
-     - Vctrl drift with the hold switch open
-     - PARAMS
+     - Vctrl drift across a power-down
+     - Change of Vctrl across power-downs of 5 and 25 us, read with the hold switch open after wake (in power-down itself Vctrl sits about 155 mV high while the starve footers are off, and gives it back at wake)
    * - preset_v_k, preset_tau_ns
      - Vctrl at preset code k; time constant from 0 V to the first trial
-     - PARAMS
+     - Preset with the pump off, DC at each code; from CONNECT to 63.2% of the level at 700 ns, code 8
    * - cmp_offset_ps, cmp_sigma_ps
      - Comparator time offset at typical, and its sigma over mismatch
-     - PARAMS
+     - tda_core's replica drivers into tda_saff at typical (transistors, resistors and capacitors typical, 27 C, 1.8 V) at every corner; sigma over 8 draws of the kit's mismatch models
 
 Benches
 -------

@@ -290,3 +290,34 @@ it should. Fix: reltol 1e-4 for every bench. The amplify bench at tt then took 2
 alone, and each code's gain error moved by +0.05 to +0.09% against the 1e-5 run (2.57%
 against 2.50% at code 3). The clean-clone CI run of commit 3e12f4f then took 32 minutes,
 with amplify at 26.5 to 28.5 minutes a corner.
+
+Real-number model
+-----------------
+
+**The model's gain missed the transistors' by 2.04% at tt and 1.81% at ff** (model bench,
+extracted halves; limit 1.5%). The first model computed the gain as 1 + In/Ic from the DC
+currents of the halves' own starve groups, which give 2.500 at lock, while the short
+transistor run at setting 2.5 gives 2.552 (tt) and 2.547 (ff). Fitting a step term to the
+transistor run's eight pairs splits the difference: a step of 1.82 ps (tt) and 1.0 ps (ff)
+at zero input adds about 1.0% and 0.5% to the eight-point slope, because its pairs at
++-14.3 ps weigh heavily, and the rest, 1.1 to 1.3%, is the core's conversion term (the
+gain-terms item of signoff/pending). Fix, attempt 2: the step at zero input is a model
+parameter, taken from its own block simulation (the loop fixture at lock with pairs within
++-5 ps); the conversion term is not modelled.
+
+**The extraction failed at ss twice.** The preset's first trial from 0 V has a slow tail
+at ss and -40 C (Vctrl still rose 20 mV between 100 and 300 ns), so the settled level that
+the time constant is read against was not reached in 300 ns; the deck now runs to 700 ns.
+The power-down deck's initial operating point failed at ss with a 1 fS shunt on each
+junction; 10 fS works at every corner and adds under 0.2 pA on Vctrl.
+
+**Vctrl sits about 155 mV high in power-down** (tt; 180 mV at ff) while the starve footers
+are off, and gives it back at wake, so a droop rate read from its slope while asleep
+(-0.16 mV/us at ff) would have failed wake records that pass on transistors. The droop is
+the change of Vctrl across whole power-downs of 5 and 25 us instead.
+
+**The comparator flips at +49.2 ps on its real drivers** (typical), against -5.5 ps in the
+comparator's block bench, whose kit inverters drive both inputs alike: in tda_core the
+complement input comes through two more inverters. The search therefore ends about 1.7% of
+Ic low, within one preset step, and the 16 tracking cycles remove it (no record fails on
+it). Not changed.

@@ -116,7 +116,8 @@ def preset_levels_read(folder, log, done):
 
 
 PRESET_START = 20e-9
-PRESET_STOP = 300e-9
+# at ss the first trial has a slow tail (20 mV from 100 to 300 ns), so run to 700 ns
+PRESET_STOP = 700e-9
 
 
 def preset_charge_deck(env):
@@ -325,9 +326,10 @@ def droop_deck(env, done, name):
     control = f"""save v(vctrl)
 tran 50n {wake + DROOP_SETTLE:.4e}
 wrdata {name}.txt v(vctrl)"""
-    # junction leakage is a few pA: a 1 pS shunt on each junction would swamp it
+    # junction leakage is a few pA: a 1 pS shunt on each junction would swamp it. 10 fS, not
+    # 1 fS: at ss and -40 C the initial operating point fails at 1 fS
     return deck(f"{name}: Vctrl across {DROOP_SLEEPS[name] * 1e6:g} us of power-down, hold switch open",
-                env["header"], env["netlist"], body, control, options=".options gmin=1e-15 reltol=1e-5")
+                env["header"], env["netlist"], body, control, options=".options gmin=1e-14 reltol=1e-5")
 
 
 def droop_read(folder, log, done, name):
