@@ -113,9 +113,11 @@ agree to the digits printed.
      - ``signoff run signoff/tda.toml``, commit be5bd52, as recorded in the README's results.
        Its circuit is that of 84432dd, which changed only a comment in the halves' netlist.
      - extracted halves, transistors
-   * - Model
-     - The model bench, not built yet
-     - model
+   * - M
+     - ``signoff sim signoff/tda.toml model --corner C``, C = tt, ss and ff, on the work tree
+       of the model's issue (doc/model.rst, Results)
+     - model, with parameters from block simulations (extracted halves); transistor run for
+       the comparison
 
 .. list-table::
    :header-rows: 1
@@ -259,28 +261,28 @@ agree to the digits printed.
      - W, extracted
    * - Model agreement
      - Model gain against the transistors, setting 2.5, each corner
-     - model: see the model bench
-     -
-     -
+     - 1.81 (ff)
+     - 2.04
+     - 2.80 (ss)
      - %
      - at most 1.5
-     - Model
+     - M, model
    * - Model linearity
      - +-250 ps, worst setting
-     - model: see the model bench
-     -
-     -
+     - 0.0001 (ff)
+     - 0.0001
+     - 6.25 (ss, code 5)
      - %
      - at most 3 (stretch)
-     - Model
-   * - Start-up and wake records
-     - 200 records: PD phase, sleep length, interrupted search, comparator offset, code
-     - model: see the model bench
-     -
-     -
+     - M, model
+   * - Start-up and wake records failed
+     - 200 records a corner: PD phase, sleep length, interrupted search, comparator offset, code
+     - 0
+     - 0
+     - 0
      - records
-     - none failed
-     - Model
+     - none
+     - M, model
 
 Gain error by code after calibration, in percent, as the bench printed it (run A, extracted
 halves):
@@ -365,7 +367,7 @@ is awake have no output edge (run W, extracted halves, transistors).
 Limits not met
 --------------
 
-Two rows of the specification are missed and stand in signoff/pending:
+Three rows of the specification are missed and stand in signoff/pending:
 
 * Input-referred offset: sigma 7.26 ps over 30 seeds at tt against at most 6 ps (run S,
   extracted halves), after four recorded attempts.
@@ -373,8 +375,11 @@ Two rows of the specification are missed and stand in signoff/pending:
   so -2.17 to 5.76% against -3 to +3% (run S, extracted halves), after three recorded
   attempts. The recorded run at ff (``make gain-mismatch``, commit be5bd52, extracted
   halves) gives -4.88 to 0.60% at code 1 and -1.21 to 4.31% at code 5.
+* Model agreement: the model's gain is 1.81 to 2.80% from the transistors' at setting 2.5
+  against at most 1.5% (run M, model): it leaves out the core's conversion term
+  (doc/model.rst), after two recorded attempts.
 
-The stretch row on power-down current, which gates nothing, is also missed: 6.84 uA at
-ff and 85 C against 1 uA (run W, extracted halves). The real-number model has not been
-built, so its rows (model agreement, model linearity, start-up and wake records) have no
-figure yet and are pending too.
+The stretch rows, which gate nothing, are also missed: the power-down current, 6.84 uA at
+ff and 85 C against 1 uA (run W, extracted halves), and the model's linearity over
++-250 ps at ss, 6.25% against 3% (run M, model), where code 5's linear range ends at
+185 ps.

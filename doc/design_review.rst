@@ -107,7 +107,8 @@ First review
      - Minor
      - A code is accepted after two equal samples.
      - Logic bench; amplify bench changes the code at a CLK fall seven times
-     - Logic bench: failures = 0
+     - Logic bench around the model (bench logic): failures = 0; it changes GAIN away
+       from the falls only (see B3)
    * - 11
      - The first SAR trial starts Cloop from 0 V.
      - Minor
@@ -208,7 +209,9 @@ The third review read the first whole circuit, its benches and its CI figures.
        is one unit off a DAC leg, built with the model.
      - Stability bench, rows dac_stability and servo_stability: gain DAC 69.4, 85.4 and 55.8 degrees, pump servo 75.6, 75.7 and 74.8
        degrees (tt, ss, ff, signoff runs of e048c11 and be5bd52). The
-       model fault is not built yet (listed in signoff/pending, model).
+       model fault dac_unit_off (one unit off the gain DAC's second leg) fails the
+       model's records: 182 of the 200 records at tt on its extraction (model
+       bench), against none without it.
    * - 20
      - CI could not stay near 30 minutes with a separate 30-seed gain bench, the model
        and the extracted halves.

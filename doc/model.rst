@@ -110,4 +110,76 @@ starts low with no edge must match the first.
 Results
 -------
 
-RESULTS
+The model bench ran at each corner through ``signoff sim signoff/tda.toml model --corner C``
+on the work tree of this issue (tt: ``make model-params``; ss and ff: runs in their own
+folders), with the halves extracted. The model's figures come from the model, with its
+parameters from block simulations at that corner; the transistor gain comes from the
+transistor run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Model gain at setting 2.5
+     - 2.5000
+     - 2.5004
+     - 2.5006
+     -
+   * - Transistor gain at setting 2.5
+     - 2.552
+     - 2.572
+     - 2.547
+     -
+   * - model.gain_agreement_pct
+     - 2.04
+     - 2.80
+     - 1.81
+     - at most 1.5: missed
+   * - model.linearity_250_pct
+     - 0.0001
+     - 6.25
+     - 0.0001
+     - at most 3 (stretch): missed at ss
+   * - model.record_failures
+     - 0
+     - 0
+     - 0
+     - 0: met
+   * - alpha
+     - 0.517
+     - 0.706
+     - 0.446
+     - 0.2 to 0.9 (plan)
+   * - t_both_ns, cx_ff
+     - 0.345, 93.6
+     - 0.492, 92.8
+     - 0.280, 94.3
+     -
+   * - Comparator offset (typical), its sigma
+     - 49.2, 1.98 ps
+     - same
+     - same
+     -
+
+The agreement misses at every corner: the model's 1 + In/Ic leaves out the core's
+conversion term, which puts the transistors' gain 1.4 to 2% above it already within
++-2 ps of zero at tt (doc/notes.rst, Real-number model; signoff/pending). The stretch
+linearity misses at ss because at code 5 the leading half crosses VM before the both-high
+edge once the input exceeds cx (vdd - vm)/(Ic + In) - t_both = 185 ps; the transistor
+benches do not go beyond +-100 ps, so this range is the model's figure only.
+
+Every record passed at every corner. With the planted fault dac_unit_off (one unit off
+the gain DAC's second leg: In(2) falls from 40.1 to 20.1 uA and In(3) from 60.2 to
+40.1 uA at tt, the reference unchanged), 182 of the 200 records fail at tt, all those
+whose code uses the second leg (every code but 1), on the gain after READY. The logic
+bench gives 0 failures at nominal parameters, and 484 with the planted fault
+ready_early (READY one tracking cycle after the handover).
+
+The preset's first trial from 0 V has a slow tail at ss (about 20 mV between 100 and
+300 ns), which the model's single time constant leaves out; the search holds its first
+trial for two cycles, and no record fails on it.

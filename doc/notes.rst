@@ -294,16 +294,21 @@ with amplify at 26.5 to 28.5 minutes a corner.
 Real-number model
 -----------------
 
-**The model's gain missed the transistors' by 2.04% at tt and 1.81% at ff** (model bench,
-extracted halves; limit 1.5%). The first model computed the gain as 1 + In/Ic from the DC
-currents of the halves' own starve groups, which give 2.500 at lock, while the short
-transistor run at setting 2.5 gives 2.552 (tt) and 2.547 (ff). Fitting a step term to the
-transistor run's eight pairs splits the difference: a step of 1.82 ps (tt) and 1.0 ps (ff)
-at zero input adds about 1.0% and 0.5% to the eight-point slope, because its pairs at
-+-14.3 ps weigh heavily, and the rest, 1.1 to 1.3%, is the core's conversion term (the
-gain-terms item of signoff/pending). Fix, attempt 2: the step at zero input is a model
-parameter, taken from its own block simulation (the loop fixture at lock with pairs within
-+-5 ps); the conversion term is not modelled.
+**The model's gain misses the transistors' by 2.04% at tt, 2.80% at ss and 1.81% at ff**
+(model bench, extracted halves; limit 1.5%). The model computes the gain as 1 + In/Ic
+from the DC currents of the halves' own starve groups, which give 2.500 at lock at every
+corner, while the short transistor run at setting 2.5 gives 2.552 (tt), 2.572 (ss) and
+2.547 (ff). Attempt 1 is that model. Fitting a step term to the transistor run's eight
+pairs suggested a step of 1.82 ps (tt) and 1.0 ps (ff) at zero input, worth about 1% of
+the eight-point slope. Attempt 2 took the step as a model parameter from its own block
+simulation (the loop fixture at lock, pairs at +-1 and +-2 ps with the time step held to
+4 ps around them, branch ``step``): 0.068 ps at tt and 0.066 ps at ff, which closes 0.04%
+of the gap, so it was not landed. The same run shows the cause: the slope between +-2 ps is
+already 2.551 and between +-1 ps 2.536 at tt, 1.4 to 2% above 1 + In/Ic. The gap is the
+core's conversion term (the gain-terms item of signoff/pending: 0.88% at code 3 on the
+schematic core bench, more in the extracted whole circuit), not a step, and the model does
+not carry it. Not found yet: why the loop fixture reads 2.9% at ss while the whole
+circuit's amplify bench reads 1.22% there at the same code.
 
 **The extraction failed at ss twice.** The preset's first trial from 0 V has a slow tail
 at ss and -40 C (Vctrl still rose 20 mV between 100 and 300 ns), so the settled level that

@@ -67,7 +67,7 @@ def main():
     model_gain = read_number(model_log, "model_gain")
     linearity = read_number(model_log, "linearity_pct")
     failures = read_number(model_log, "record_failures")
-    listed = len(re.findall(r"^FAIL record ", model_log.read_text(), re.MULTILINE))
+    listed = len(set(re.findall(r"^FAIL record (\d+):", model_log.read_text(), re.MULTILINE)))
     if listed < failures:
         stop(f"{model_log} counts {failures:.0f} failed records and lists {listed}")
 

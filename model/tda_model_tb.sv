@@ -122,11 +122,14 @@ module tda_model_tb;
         return (code >= 3'd1 && code <= 3'd5) ? int'(code) : 3;
     endfunction
 
-    // Start-up and wake records
+    // Start-up and wake records: a record fails once, however many of its checks fail
     int failures = 0;
+    int last_failed = -1;
 
     task automatic fail(input int index, input string message);
-        failures++;
+        if (index != last_failed)
+            failures++;
+        last_failed = index;
         $display("FAIL record %0d: %s", index, message);
     endtask
 

@@ -98,7 +98,12 @@ block as its schematic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and
 | First pair after a code change with READY high, off by over 3% (own row) | 0 | 0 (READY low for the 5 changes of n; at most 1.17% for the 2 that keep n) | met |
 | Gain over mismatch at setting 2.5, mean +- 3 sigma of 30 seeds (own row) | -3 to +3% | -2.17 to 5.76% (mean 1.80%, sigma 1.32%) | missed, pending |
 | Power-down current (stretch) | at most 1 uA | 6.84 uA at ff | missed, gates nothing |
-| Model agreement, model linearity, logic bench, flow | | not built | pending |
+| Model gain against the transistors at setting 2.5 | at most 1.5% | 2.04% tt, 2.80% ss, 1.81% ff | missed, pending |
+| Model deviation from the best-fit line, +-250 ps (stretch) | at most 3% | 0.0001% tt and ff, 6.25% ss (code 5 leaves its linear range at 185 ps) | missed at ss, gates nothing |
+| Model start-up and wake records failed, 200 a corner (own row) | 0 | 0 at every corner | met |
+| Logic bench and reset test, failed checks | 0 | 0 | met |
+| Routed logic: worst setup and hold slack at the slow and fast corners, 5% derate | at least 0 | 7.09 ns setup, 0.188 ns hold | met |
+| Routed logic: routing and design-rule violations | 0 | 0 | met |
 
 Gain error by code, in percent (amplify bench, same run):
 
@@ -114,6 +119,11 @@ to 7.3 ps, added 12 uW of crossing current. Code 1 at ff reads -2.81%. The power
 current rose from 4.57 to 6.84 uA (ff, 85 C) with the same threshold stages, whose short
 PMOS devices leak; the row is a stretch row.
 
+The model, logic and flow rows come from runs of the model, logic and flow benches on the
+work tree of this issue (`signoff sim signoff/tda.toml BENCH --corner C`); the model's
+figures are from the model, its parameters from block simulations at the same corner with
+the extracted halves, and its comparison from a transistor run (doc/model.rst).
+
 The drawn halves (signoff/tda_halves.toml, same run) pass DRC with no error in the kit's
 KLayout deck and in Magic's full rules, match the schematic in LVS, and meet their own
 row: replica C's current-starved delay is 2.39 ns (tt), 2.72 ns (ss) and 2.33 ns (ff),
@@ -126,7 +136,8 @@ The split of the gain error into its terms, the bias kicks, the offset contribut
 the power-down current by block and the crossings are in doc/analysis.rst; design
 failures and their fixes in doc/notes.rst; the review findings and the runs that cover
 them in doc/design_review.rst.
-The datasheet, with its plots and the runs that gave its figures, is doc/datasheet.rst.
+The datasheet, with its plots and the runs that gave its figures, is doc/datasheet.rst;
+the real-number model, its parameters and its benches are described in doc/model.rst.
 
 ## Use
 
@@ -145,6 +156,9 @@ logic, the drawn halves and the benches' stimulus), the logic bench, the Python 
 | `make gain-mismatch` | The offset bench's 30 seeds at codes 1 and 5 at ff (MISMATCH_CORNER) |
 | `make sizing` | doc/sizing_table.rst from the gm/ID and delay sweeps |
 | `make review` | The two whole-circuit decks of the design review, once at typical |
+| `make flow` | flow/run.sh: the kit's stock OpenROAD flow on tda_ctrl (sky130hd, slow and fast corners, 5% derate) into build/flow, then its slack and violations; signoff's flow bench runs the same script |
+| `make logic-test` | The logic bench around the model at nominal parameters (model/nominal.params); fails on any failed check |
+| `make model-params` | The model bench at tt, then model/nominal.params from its extraction |
 | `make datasheet-plots DATASHEET_COMMIT=... [DATASHEET_RUNS=prefix]` | doc/plots from the runs `signoff sim signoff/tda.toml amplify` and `wake` at tt, ss and ff (`--out PREFIXamplify_tt` and so on); CI does not make them, because the runs take 40 to 60 minutes each |
 
 `python3 tools/offset_table.py --corner tt --write doc/offset_table.rst` rewrites the
@@ -156,8 +170,9 @@ signed off. Rows and parts that are not met or not built yet are listed in signo
 with their reasons.
 
 Other tools come from the machine image: ngspice 45, Icarus Verilog 13, Magic (the layout
-script and, through signoff, DRC and extraction), Netgen, KLayout (DRC and the picture) and
-the SKY130 kit under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI. The datasheet plots also need matplotlib from PyPI, which CI does not install.
+script and, through signoff, DRC and extraction), Netgen, KLayout (DRC and the picture),
+Yosys, OpenROAD and the OpenROAD flow scripts under FLOW_HOME (the logic's flow), and the
+SKY130 kit under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI. The datasheet plots also need matplotlib from PyPI, which CI does not install.
 
 CI took 45 minutes (2681 s) on this machine's 8 cores in the clean-clone run of commit
 078a355, with an empty HOME and a helper's block benches sharing the machine for its first
