@@ -201,30 +201,20 @@ module tda_model_tb;
                 judge(index, $realtime, cycles > SLEEP_LIMIT ? STARTUP_LIMIT_NS : WAKE_LIMIT_NS, what);
             end
 
-            // search interrupted by PD
-            2: begin
+            // search interrupted by PD high (kind 2) or by EN low (kind 3)
+            2, 3: begin
                 en = 1'b1;
                 cycles = pick(1, 8);
                 wait_cycles(cycles);
                 #(uniform(0.0, PERIOD - 0.01));
-                pd = 1'b1;
-                wait_cycles(pick(3, 40));
+                if (kind == 2) pd = 1'b1;
+                else en = 1'b0;
+                wait_cycles(kind == 2 ? pick(3, 40) : pick(1, 4));
                 #(uniform(0.0, PERIOD - 0.01));
-                pd = 1'b0;
-                judge(index, $realtime, STARTUP_LIMIT_NS, $sformatf("PD in search after %0d cycles", cycles));
-            end
-
-            // search interrupted by EN
-            3: begin
-                en = 1'b1;
-                cycles = pick(1, 8);
-                wait_cycles(cycles);
-                #(uniform(0.0, PERIOD - 0.01));
-                en = 1'b0;
-                wait_cycles(pick(1, 4));
-                #(uniform(0.0, PERIOD - 0.01));
-                en = 1'b1;
-                judge(index, $realtime, STARTUP_LIMIT_NS, $sformatf("EN low in search after %0d cycles", cycles));
+                if (kind == 2) pd = 1'b0;
+                else en = 1'b1;
+                what = (kind == 2) ? "PD" : "EN low";
+                judge(index, $realtime, STARTUP_LIMIT_NS, $sformatf("%s in search after %0d cycles", what, cycles));
             end
 
             // EN while PD is high

@@ -103,7 +103,7 @@ block as its schematic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and
 | Model start-up and wake records failed, 200 a corner (own row) | 0 | 0 at every corner | met |
 | Logic bench and reset test, failed checks | 0 | 0 | met |
 | Routed logic: worst setup and hold slack at the slow and fast corners, 5% derate | at least 0 | 7.09 ns setup, 0.188 ns hold | met |
-| Routed logic: routing and design-rule violations | 0 | 0 | met |
+| Routed logic: routing, antenna and design-rule violations (the flow's KLayout deck checks metal and via layers only) | 0 | 0 | met |
 
 Gain error by code, in percent (amplify bench, same run):
 
