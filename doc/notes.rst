@@ -307,8 +307,10 @@ of the gap, so it was not landed. The same run shows the cause: the slope betwee
 already 2.551 and between +-1 ps 2.536 at tt, 1.4 to 2% above 1 + In/Ic. The gap is the
 core's conversion term (the gain-terms item of signoff/pending: 0.88% at code 3 on the
 schematic core bench, more in the extracted whole circuit), not a step, and the model does
-not carry it. Not found yet: why the loop fixture reads 2.9% at ss while the whole
-circuit's amplify bench reads 1.22% there at the same code.
+not carry it. Not found yet: why the loop fixture reads more gain than the whole circuit
+at the same code, +2.08, +2.90 and +1.87% against the amplify bench's +1.26, +1.22 and
++1.16% (tt, ss, ff). The offset bench, and so the gain_mismatch row, uses the same
+fixture: its mean of 1.80% at tt may carry part of this difference.
 
 **The extraction failed at ss twice.** The preset's first trial from 0 V has a slow tail
 at ss and -40 C (Vctrl still rose 20 mV between 100 and 300 ns), so the settled level that
@@ -326,3 +328,11 @@ comparator's block bench, whose kit inverters drive both inputs alike: in tda_co
 complement input comes through two more inverters. The search therefore ends about 1.7% of
 Ic low, within one preset step, and the 16 tracking cycles remove it (no record fails on
 it). Not changed.
+
+**The flow hung in CI** (clean-clone run of 61e2f78): Yosys and its ABC child sat for
+16 minutes with no CPU, Yosys waiting to read ABC's answer and ABC polling its input, and
+the flow bench passed its 20-minute limit. Eight simulations shared the cores; the same
+flow finished in 5 to 6 minutes in three earlier runs. Cause not found (a pipe race in
+Yosys' ABC pass is suspected, not shown). Fix: flow/run.sh stops a run after 15 minutes
+and runs it once more; the bench's limit is 40 minutes.
+
