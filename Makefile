@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 main: build
 	signoff sim signoff/tda.toml amplify --corner tt
 
-build: $(BUILD)/tda_ctrl.vvp $(BUILD)/kit/dfxtp_1.spice $(BUILD)/kit/buf_2.spice stimulus-check layout
+build: $(BUILD)/tda_ctrl.vvp $(BUILD)/kit/dfxtp_1.spice $(BUILD)/kit/buf_2.spice stimulus-check layout flow
 
 # drawn halves: Magic's device generators, placed and wired by layout/halves.py
 layout:
@@ -142,7 +142,8 @@ model-params: build
 block-ctrl: $(BUILD)/tda_ctrl.vvp
 
 # control logic through the kit's stock OpenROAD flow, into build/flow; signoff's flow bench
-# runs the same script, so that the flow shares the cores with the other benches
+# reads its reports. Run here, not inside signoff: under signoff run, Yosys and its ABC child
+# hung in both CI runs that tried it (doc/notes.rst)
 flow:
 	bash flow/run.sh
 

@@ -218,8 +218,9 @@ The third review read the first whole circuit, its benches and its CI figures.
      - Serious
      - The offset bench fits the gain on the same 30 seeds (row gain_mismatch); the
        30-seed runs at other codes and the crossings are make targets.
-     - CI time in the README: 45 minutes on 8 cores (clean-clone run of 078a355), over
-       the 30 aimed at; amplify is the critical path at about 40 minutes a corner
+     - CI time in the README: 40 minutes on 8 cores (clean-clone run of 84432dd, before
+       the model bench), over the 30 aimed at; amplify is the critical path at 40 to 47
+       minutes a corner. No CI run with the model bench and its fault has finished yet
    * - 21
      - The power-down current counted the bench's own IBIAS source (10 of 14 uA).
      - Minor

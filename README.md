@@ -174,12 +174,14 @@ script and, through signoff, DRC and extraction), Netgen, KLayout (DRC and the p
 Yosys, OpenROAD and the OpenROAD flow scripts under FLOW_HOME (the logic's flow), and the
 SKY130 kit under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI. The datasheet plots also need matplotlib from PyPI, which CI does not install.
 
-CI took 45 minutes (2681 s) on this machine's 8 cores in the clean-clone run of commit
-078a355, with an empty HOME and a helper's block benches sharing the machine for its first
-half: spec 2457 s, the planted pump fault 198 s, the drawn halves' configuration under a
-minute. It gave the same figures as the work-tree run of be5bd52 above. The
-amplify bench (22.4 us of circuit time at each of three corners, 40 to 45 minutes each
-with the other benches sharing the cores) is the longest, so its time-out is 90 minutes.
-This is over the 30 minutes that CI aims at: the circuit has grown (cascodes, fired
-stages, larger gain DAC, extracted halves) and the offset bench now also fits the gain on
-each of its 30 seeds. A 2-core machine would need about three times as long.
+The last clean-clone CI run that finished is that of commit 84432dd, before the model,
+the logic bench and the flow were added: 40 minutes (2382 s) on this machine's 8 cores,
+with an empty HOME, rc 0. The amplify bench (22.4 us of circuit time at each of three
+corners, 40 to 47 minutes each with the other benches sharing the cores) is the longest,
+so its time-out is 90 minutes. The model bench adds 4 to 10 minutes a corner beside it,
+and its planted fault runs it again at every corner after the specification's checks.
+Two clean-clone runs with the model and the flow (commits 61e2f78 and 930afb2) did not
+finish: the flow bench, which then ran the flow inside `signoff run`, hung in Yosys'
+technology mapping (doc/notes.rst, Real-number model). The flow now runs in `make build`
+before signoff starts, as it did in every run that finished; this commit has not yet run
+in CI. CI is over the 30 minutes that it aims at.
