@@ -142,8 +142,7 @@ model-params: build
 block-ctrl: $(BUILD)/tda_ctrl.vvp
 
 # control logic through the kit's stock OpenROAD flow, into build/flow; signoff's flow bench
-# reads its reports. Run here, not inside signoff: under signoff run, Yosys and its ABC child
-# hung in both CI runs that tried it (doc/notes.rst)
+# reads its reports
 flow:
 	bash flow/run.sh
 

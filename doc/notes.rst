@@ -329,13 +329,13 @@ complement input comes through two more inverters. The search therefore ends abo
 Ic low, within one preset step, and the 16 tracking cycles remove it (no record fails on
 it). Not changed.
 
-**The flow hung in CI, inside signoff run.** In the clean-clone runs of 61e2f78 and
-930afb2, Yosys and its ABC child sat with no CPU at the start of technology mapping, Yosys
-waiting to read ABC's answer and ABC polling its input, until the bench's limit. The same
-script finished in 5 to 6 minutes under ``make flow`` (twice), under ``signoff sim`` of the
-flow bench (once), and it got past technology mapping four times more outside signoff
-while the second CI run was under way (each stopped during routing): with a plain environment, with SIGPIPE and SIGXFSZ ignored and stdin from
-/dev/null, with signoff's 128 MB stack limit, and with the flow bench's whole environment
-copied. Cause not found. Fix: the flow runs in ``make build`` again, before signoff starts,
-and the bench reads its reports; flow/run.sh also stops a stuck run after 15 minutes and
-runs it once more. Not yet run in CI.
+**The flow hung in CI.** In the clean-clone runs of 61e2f78, 930afb2 and 1acd7ef, Yosys
+and its ABC child sat with no CPU at the start of technology mapping, Yosys waiting to
+read ABC's answer and ABC polling its input. The same script finished in 5 to 6 minutes
+from /work/main and from clones in short paths, with the CI's environment, stack limit
+and ignored signals copied, and inside and outside signoff. It hung again from a clone
+in /tmp/ci2/maiden-stretch, and not there once Yosys' temporary folder was /tmp instead
+of the flow's build/flow/tmp: the length or the hyphen of that path breaks the ABC pass
+(which of the two was not tried). Fix: flow/run.sh leaves TMPDIR at /tmp for the flow.
+The flow also runs in ``make build`` again, before signoff starts, and the bench reads
+its reports.

@@ -180,8 +180,8 @@ with an empty HOME, rc 0. The amplify bench (22.4 us of circuit time at each of 
 corners, 40 to 47 minutes each with the other benches sharing the cores) is the longest,
 so its time-out is 90 minutes. The model bench adds 4 to 10 minutes a corner beside it,
 and its planted fault runs it again at every corner after the specification's checks.
-Two clean-clone runs with the model and the flow (commits 61e2f78 and 930afb2) did not
-finish: the flow bench, which then ran the flow inside `signoff run`, hung in Yosys'
-technology mapping (doc/notes.rst, Real-number model). The flow now runs in `make build`
-before signoff starts, as it did in every run that finished; this commit has not yet run
-in CI. CI is over the 30 minutes that it aims at.
+Three clean-clone runs with the model and the flow (commits 61e2f78, 930afb2 and 1acd7ef)
+did not finish: the flow hung in Yosys' technology mapping whenever Yosys' temporary
+folder lay under the clone in /tmp/ci/maiden-stretch (doc/notes.rst, Real-number model).
+The flow now keeps its temporary files in /tmp and runs in `make build`; a clone at
+such a path then routes in about 6 minutes. This commit has not yet had a whole CI run. CI is over the 30 minutes that it aims at.
