@@ -143,7 +143,7 @@ the real-number model, its parameters and its benches are described in doc/model
 
 `make` runs the main job: the whole circuit at the typical corner (the amplify bench), and
 prints its figures. `make test` runs everything that CI runs: the build (the control
-logic, the drawn halves and the benches' stimulus), the logic bench, the Python tests and
+logic, the drawn halves, the routed logic and the benches' stimulus), the logic bench, the Python tests and
 `signoff run` on every configuration in signoff/, then prints signoff/pending.
 
 | Target | What it runs |
@@ -156,7 +156,7 @@ logic, the drawn halves and the benches' stimulus), the logic bench, the Python 
 | `make gain-mismatch` | The offset bench's 30 seeds at codes 1 and 5 at ff (MISMATCH_CORNER) |
 | `make sizing` | doc/sizing_table.rst from the gm/ID and delay sweeps |
 | `make review` | The two whole-circuit decks of the design review, once at typical |
-| `make flow` | flow/run.sh: the kit's stock OpenROAD flow on tda_ctrl (sky130hd, slow and fast corners, 5% derate) into build/flow, then its slack and violations; signoff's flow bench runs the same script |
+| `make flow` | flow/run.sh: the kit's stock OpenROAD flow on tda_ctrl (sky130hd, slow and fast corners, 5% derate) into build/flow, then its slack and violations; part of the build, and signoff's flow bench reads its reports |
 | `make logic-test` | The logic bench around the model at nominal parameters (model/nominal.params); fails on any failed check |
 | `make model-params` | The model bench at tt, then model/nominal.params from its extraction |
 | `make datasheet-plots DATASHEET_COMMIT=... [DATASHEET_RUNS=prefix]` | doc/plots from the runs `signoff sim signoff/tda.toml amplify` and `wake` at tt, ss and ff (`--out PREFIXamplify_tt` and so on); CI does not make them, because the runs take 40 to 60 minutes each |
