@@ -7,8 +7,8 @@ amplify: whole circuit from enable with the loop capacitor discharged, then inpu
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ina) v(inb) v(outa) v(outb) v(ready) v(en) v(pd) i(vsupply) v(xdut.vctrl)
+save v(ina) v(inb) v(outa) v(outb) v(ready) v(en) v(pd) i(vsupply) v(ibias) i(vbias_supply) v(xdut.vctrl)
 tran 5n $&stop_time
-wrdata amplify.txt v(ina) v(inb) v(outa) v(outb) v(ready) v(en) v(pd) i(vsupply) v(xdut.vctrl)
+wrdata amplify.txt v(ina) v(inb) v(outa) v(outb) v(ready) v(en) v(pd) i(vsupply) v(ibias) i(vbias_supply) v(xdut.vctrl)
 .endc
 .end

@@ -56,11 +56,45 @@ def measure(waves, vdd, schedule):
             first_pairs, (ready[0] - enable[0]) * 1e6)
 
 
+def mean_over(time, values, start, end):
+    """Time average of a waveform between two times, the ends interpolated."""
+    inside = (time > start) & (time < end)
+    times = np.concatenate([[start], time[inside], [end]])
+    samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(end, time, values)]])
+    return np.trapezoid(samples, times) / (end - start)
+
+
 def supply_current(waves, start, end):
     """Mean current drawn from the supply between two times."""
+    return -mean_over(waves["time"], waves["i(vsupply)"], start, end)
+
+
+def macro_power(waves, vdd, start, end):
+    """Mean power into the macro between two times: the VDD pin, and IBIAS, whose source
+    sits on a supply of its own, so the pin's voltage times its current."""
+    for name in ("i(vsupply)", "v(ibias)", "i(vbias_supply)"):
+        if name not in waves:
+            raise EdgeError(f"the waveform has no {name}")
     time = waves["time"]
-    inside = (time >= start) & (time <= end)
-    return -np.trapezoid(waves["i(vsupply)"][inside], time[inside]) / (end - start)
+    if start < time[0] or end > time[-1]:
+        raise EdgeError(f"the power window {start * 1e6:.3f} to {end * 1e6:.3f} us is outside the waveform")
+    bias_power = -mean_over(time, waves["v(ibias)"] * waves["i(vbias_supply)"], start, end)
+    return supply_current(waves, start, end) * vdd + bias_power
+
+
+def code_powers(waves, vdd, pairs):
+    """Power into the macro at each code in mW, over the whole cycles of that code's
+    fitted pairs, which start once the change has settled."""
+    cycles = {}
+    for cycle, code, _, first in pairs:
+        if not first:
+            cycles.setdefault(code, []).append(cycle)
+    powers = {}
+    for code, chosen in cycles.items():
+        if np.any(np.diff(chosen) != 1):
+            raise EdgeError(f"the fitted pairs of code {code} are not in successive cycles")
+        powers[code] = macro_power(waves, vdd, chosen[0] * PERIOD, (chosen[-1] + 1) * PERIOD) * 1e3
+    return powers
 
 
 CODE_CHANGE_LIMIT_PCT = 3
@@ -75,7 +109,7 @@ def first_pair_errors(first_pairs, intercepts):
 
 
 def amplify(waves, vdd):
-    inputs, outputs, codes, windows, first_pairs, ready_us = measure(waves, vdd, amplify_schedule())
+    inputs, outputs, codes, _, first_pairs, ready_us = measure(waves, vdd, amplify_schedule())
     errors, lines = {}, {}
     for code in dict.fromkeys(codes):
         chosen = codes == code
@@ -85,21 +119,22 @@ def amplify(waves, vdd):
 
     first_errors, change_errors, failures = first_pair_errors(first_pairs, lines)
 
-    # supply power over the first block, which amplifies every cycle, and over the two
-    # whole cycles without input pairs after the first code change (3 to 0, both n = 3)
-    start, end = windows[0][0] - 10e-9, windows[7][0] - 10e-9 + PERIOD
-    current = supply_current(waves, start, end)
-    _, changes, _ = amplify_schedule()
+    # power at each code, amplifying every cycle, and over the two whole cycles without
+    # input pairs after the first code change (3 to 0, both n = 3)
+    pairs, changes, _ = amplify_schedule()
+    powers = code_powers(waves, vdd, pairs)
+    worst = max(powers, key=powers.get)
     idle_start = changes[1][0] + (1 - CHANGE_PHASE) * PERIOD
-    idle_current = supply_current(waves, idle_start, idle_start + CHANGE_CYCLES * PERIOD)
+    idle_power = macro_power(waves, vdd, idle_start, idle_start + CHANGE_CYCLES * PERIOD)
 
     result = {
         "ready_us": ready_us,
         "ready_gain_error_pct": abs(errors[int(codes[0])]),
         "gain_error_pct": abs(errors[3]),
         "worst_setting_error_pct": max(abs(value) for value in errors.values()),
-        "power_mw": current * vdd * 1e3,
-        "idle_power_mw": idle_current * vdd * 1e3,
+        "power_mw": powers[worst],
+        "power_code": float(worst),
+        "idle_power_mw": idle_power * 1e3,
         "code_change_failures": float(failures),
         "code_change_ready_low": float(sum(not high for _, _, _, high in first_pairs)),
         "code_change_error_pct": max((abs(value) for value in change_errors), default=None),
@@ -107,6 +142,8 @@ def amplify(waves, vdd):
     }
     for code, value in errors.items():
         result[f"code{code}_error_pct"] = value
+    for code, value in powers.items():
+        result[f"code{code}_power_mw"] = value
     return result
 
 

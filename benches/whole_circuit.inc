@@ -18,8 +18,9 @@ ibias bias_supply ibias 10u
 
 xdut clk ibias en pd gain2 gain1 gain0 ina inb outa outb ready vdd 0 tda_top
 
-* two flip-flop inputs on each output
-xfa1 0 outa 0 0 vdd vdd qa1 sky130_fd_sc_hd__dfxtp_1
-xfa2 0 outa 0 0 vdd vdd qa2 sky130_fd_sc_hd__dfxtp_1
-xfb1 0 outb 0 0 vdd vdd qb1 sky130_fd_sc_hd__dfxtp_1
-xfb2 0 outb 0 0 vdd vdd qb2 sky130_fd_sc_hd__dfxtp_1
+* two flip-flop inputs on each output, on a supply of their own
+vload load_supply 0 {vdd}
+xfa1 0 outa 0 0 load_supply load_supply qa1 sky130_fd_sc_hd__dfxtp_1
+xfa2 0 outa 0 0 load_supply load_supply qa2 sky130_fd_sc_hd__dfxtp_1
+xfb1 0 outb 0 0 load_supply load_supply qb1 sky130_fd_sc_hd__dfxtp_1
+xfb2 0 outb 0 0 load_supply load_supply qb2 sky130_fd_sc_hd__dfxtp_1

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import figures  # noqa: E402
-from stimulus import PERIOD, offset_schedule  # noqa: E402
+from stimulus import PERIOD, amplify_schedule, offset_schedule  # noqa: E402
 from tools.edges import EdgeError  # noqa: E402
 
 VDD = 1.8
@@ -78,3 +78,43 @@ def test_first_pair_errors():
     assert failures == 1
     _, _, failures = figures.first_pair_errors(pairs[::-1], intercepts)
     assert failures == 1
+
+
+def supply_waves(currents, bias_pin=0.77, drop=None):
+    """Supply currents that step where n changes, at the second CLK fall after the GAIN
+    pins, and IBIAS at 10 uA."""
+    pairs, changes, cycles = amplify_schedule()
+    time = np.arange(cycles * 20 + 1) * PERIOD / 20
+    supply = np.zeros_like(time)
+    for moment, code in changes:
+        supply[time >= moment + 1.75 * PERIOD] = -currents[code]
+    waves = {"time": time, "i(vsupply)": supply, "v(ibias)": np.full_like(time, bias_pin),
+             "i(vbias_supply)": np.full_like(time, -10e-6)}
+    if drop:
+        del waves[drop]
+    return waves, pairs
+
+
+@pytest.mark.parametrize("worst", [1, 5])
+def test_code_powers_known(worst):
+    currents = {code: 700e-6 + 10e-6 * code for code in range(8)}
+    currents[worst] = 900e-6
+    waves, pairs = supply_waves(currents)
+    powers = figures.code_powers(waves, VDD, pairs)
+    assert set(powers) == set(range(8))
+    for code, current in currents.items():
+        assert powers[code] == pytest.approx((current * VDD + 10e-6 * 0.77) * 1e3, rel=1e-6)
+    assert max(powers, key=powers.get) == worst
+
+
+@pytest.mark.parametrize("missing", ["i(vsupply)", "v(ibias)", "i(vbias_supply)"])
+def test_macro_power_missing_column_fails(missing):
+    waves, pairs = supply_waves({code: 800e-6 for code in range(8)}, drop=missing)
+    with pytest.raises(EdgeError):
+        figures.code_powers(waves, VDD, pairs)
+
+
+def test_macro_power_outside_waveform_fails():
+    waves, _ = supply_waves({code: 800e-6 for code in range(8)})
+    with pytest.raises(EdgeError):
+        figures.macro_power(waves, VDD, waves["time"][-1] - PERIOD, waves["time"][-1] + PERIOD)
