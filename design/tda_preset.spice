@@ -21,20 +21,26 @@ XF FOOT VDD VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 p
 
 .subckt tda_preset P3 P2 P1 P0 CONNECT SLEEP VBP VCTRL VDD VSS
 
-* steering decode
+* Legs run only while the diode is connected, so the preset draws nothing once the
+* pump tracks (115 uA before, active bench, tt). GATEB falls tens of ns after CONNECT,
+* so the legs stop after both switches are open and the diode never pulls on VCTRL.
 XIS SLEEP AWAKE VDD VSS tda_preset_inv
+XRN GATEB AWAKE IDLE VDD VSS tda_preset_nand
+XRI IDLE RUN VDD VSS tda_preset_inv
+
+* steering decode
 XI0 P0 P0B VDD VSS tda_preset_inv
 XI1 P1 P1B VDD VSS tda_preset_inv
 XI2 P2 P2B VDD VSS tda_preset_inv
 XI3 P3 P3B VDD VSS tda_preset_inv
-XG0S P0 AWAKE USE0B VDD VSS tda_preset_nand
-XG0D P0B AWAKE DUMP0B VDD VSS tda_preset_nand
-XG1S P1 AWAKE USE1B VDD VSS tda_preset_nand
-XG1D P1B AWAKE DUMP1B VDD VSS tda_preset_nand
-XG2S P2 AWAKE USE2B VDD VSS tda_preset_nand
-XG2D P2B AWAKE DUMP2B VDD VSS tda_preset_nand
-XG3S P3 AWAKE USE3B VDD VSS tda_preset_nand
-XG3D P3B AWAKE DUMP3B VDD VSS tda_preset_nand
+XG0S P0 RUN USE0B VDD VSS tda_preset_nand
+XG0D P0B RUN DUMP0B VDD VSS tda_preset_nand
+XG1S P1 RUN USE1B VDD VSS tda_preset_nand
+XG1D P1B RUN DUMP1B VDD VSS tda_preset_nand
+XG2S P2 RUN USE2B VDD VSS tda_preset_nand
+XG2D P2B RUN DUMP2B VDD VSS tda_preset_nand
+XG3S P3 RUN USE3B VDD VSS tda_preset_nand
+XG3D P3B RUN DUMP3B VDD VSS tda_preset_nand
 
 * base, eight leg units
 XLB1 BASE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -45,7 +51,7 @@ XLB5 BASE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps
 XLB6 BASE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB7 BASE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLB8 BASE VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSB DIODE SLEEP BASE BASE sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSB DIODE IDLE BASE BASE sky130_fd_pr__pfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * code legs, 1, 2, 4 and 8 units
 XL01 LEG0 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

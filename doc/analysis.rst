@@ -331,6 +331,62 @@ table gave 10.9 ps with the threshold stage at 5.3 ps and the tie switches at 3.
 3.5 ps, against 13.6 ps over 30 seeds; the larger threshold stage and the longer tie
 switches halved both. The drawn halves' wiring raises the whole, as for the gain.
 
+Active current
+--------------
+
+The active bench (``make block-active CORNER=tt``) powers each block from its own supply
+while the macro tracks and amplifies at code 5, the highest-power code: the control
+block's output buffers sit at the levels of tracking, CLK runs, an input pair arrives
+every cycle, Vctrl starts near lock, and IBIAS comes from its own source. Each supply is
+averaged over two whole cycles after 1.2 us (schematic, tt, 1.8 V, 27 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before (uA)
+     - Now (uA)
+   * - tda_halves
+     - 368.3
+     - 368.3
+   * - tda_gain_dac
+     - 206.3
+     - 206.3
+   * - tda_cp
+     - 142.1
+     - 142.1
+   * - tda_preset
+     - 115.4
+     - under 0.001
+   * - tda_bias
+     - 45.1
+     - 45.1
+   * - tda_core buffers and cascode bias
+     - 24.0
+     - 24.0
+   * - tda_pfd
+     - 1.5
+     - 1.5
+   * - tda_saff
+     - 0.4
+     - 0.4
+   * - Total
+     - 903.2
+     - 787.8
+   * - Power with IBIAS (7.7 uW), mW
+     - 1.633
+     - 1.426
+
+Every starve current runs all the time, so the halves draw 160 + 40·n uA and only they
+change with the code. The preset's 23 legs ran into its diode or into VSS whenever the
+macro was awake, although the diode only drives Vctrl during the search. Its legs now run
+while the diode is connected, and the preset draws leakage only once the pump tracks.
+The bench does not run the control logic, whose buffers hold still, and reads 1.633 mW
+before the change where the whole circuit read 1.652 mW at code 5 (amplify bench,
+extracted halves), so it accounts for all but about 1% of the power. The next largest
+consumers that do not change with the code are the gain DAC (140 uA of legs, of which at
+most 80 uA are dumped, and its two amplifiers) and the charge pump's steered 100 uA.
+
 Power-down current
 ------------------
 
@@ -410,9 +466,9 @@ in build/crossings.
      - 0.004, 2.50
      - 0.016, 0.47
    * - preset: settle (ns), disconnect step (mV)
-     - 48, -0.23
-     - 111, -0.26
-     - 40, -0.02
+     - 86, -0.23
+     - 101, -0.26
+     - 82, -0.03
    * - bias: leg current (uA), wake (ns)
      - 5.02, 188
      - 5.00, 186
@@ -430,8 +486,10 @@ in build/crossings.
      - -1.0, 2.61, 0.61
      - -0.3, 2.32, 1.08
 
-Every bench ran and every block worked (schematic; the PFD, pump, comparator, hold and
-preset benches on commit 8107934, whose circuits have not changed since; the bias and
+Every bench ran and every block worked (schematic; the PFD, pump, comparator and hold
+benches on commit 8107934, whose circuits have not changed since; the preset bench with
+its legs stopped while disconnected, so each settle starts from a stopped diode as at
+enable (it read 48, 111 and 40 ns with the legs already running); the bias and
 gain DAC benches on commit df6f922; the replica bench on commit be5bd52, the present
 halves). The gain DAC's leg headroom is the drain-source
 voltage of a leg beyond its saturation voltage; the code change from 1 to 5 at 1.62 V
