@@ -266,6 +266,11 @@ Attempts on the row (30 seeds, tt, extracted halves):
      - 1.32
      - -2.17 to 5.76
 
+After the preset's change (signoff run of a0348fa's work tree) the same 30 seeds read
+-1.50 to 4.89% (mean 1.69%, sigma 1.06%). The halves did not change, and the per-seed
+correlation with the run before is 0.08, so this is another draw of the seeds, not an
+attempt.
+
 A third attempt, a threshold stage with long PMOS devices (two W=4 L=0.5), was measured on
 the gain table's fixture only (schematic, replicas alone, 30 seeds of the kit's mismatch):
 sigma 0.501% against 0.519% for the present cell, within the sampling error, while the
@@ -324,7 +329,8 @@ modelled, as in the kit. Core bench fixture, schematic, tt, present cell:
 
 .. include:: offset_table.rst
 
-The sum, 4.86 ps, sits below the 30-seed figure on the extracted halves (7.26 ps). The
+The sum, 4.86 ps, sits below the 30-seed figures on the extracted halves (7.26 ps on
+be5bd52, 6.31 ps on another draw of the same seeds after the preset's change). The
 largest groups are the steering pairs and dumps (3.15 ps, mostly the dump device XND),
 the threshold stage (2.58 ps) and the starve groups (2.35 ps). On the first drawn cell the
 table gave 10.9 ps with the threshold stage at 5.3 ps and the tie switches at 3.0 and

@@ -104,18 +104,17 @@ agree to the digits printed.
      - What was run
      - Circuit
    * - A
-     - ``signoff sim signoff/tda.toml amplify --corner C``, C = tt, ss and ff, commit 84432dd
+     - ``signoff sim signoff/tda.toml amplify --corner C``, C = tt, ss and ff, commit a0348fa
      - extracted halves, transistors
    * - W
-     - ``signoff sim signoff/tda.toml wake --corner C``, C = tt, ss and ff at 85 C, commit 84432dd
+     - ``signoff sim signoff/tda.toml wake --corner C --at temp=85``, C = tt, ss and ff, commit a0348fa
      - extracted halves, transistors
    * - S
-     - ``signoff run signoff/tda.toml``, commit be5bd52, as recorded in the README's results.
-       Its circuit is that of 84432dd, which changed only a comment in the halves' netlist.
+     - ``signoff run signoff/tda.toml`` on the work tree of commit a0348fa, as recorded in
+       the README's results
      - extracted halves, transistors
    * - M
-     - ``signoff sim signoff/tda.toml model --corner C``, C = tt, ss and ff, on the work tree
-       of the model's issue (doc/model.rst, Results)
+     - the model bench at tt, ss and ff in run S (doc/model.rst, Results)
      - model, with parameters from block simulations (extracted halves); transistor run for
        the comparison
 
@@ -134,8 +133,8 @@ agree to the digits printed.
    * - Gain error at setting 2.5
      - Code 3, best-fit slope over +-100 ps, after calibration
      - 1.16 (ff)
-     - 1.26
-     - 1.26 (tt)
+     - 1.25
+     - 1.25 (tt)
      - %
      - within +-3, every corner
      - A, extracted
@@ -143,14 +142,14 @@ agree to the digits printed.
      - Magnitude, the worst code of each corner
      - 1.28 (tt, code 6)
      - 1.28
-     - 2.81 (ff, code 1)
+     - 2.80 (ff, code 1)
      - %
      - at most 3, every corner
      - A, extracted
    * - Deviation from the best-fit line
      - +-100 ps, settings 1.5 to 3.5, share of output span, tt
      -
-     - 0.093 (code 4)
+     - 0.084 (code 5)
      -
      - %
      - at most 2
@@ -158,16 +157,16 @@ agree to the digits printed.
    * - Input-referred offset
      - Zero input, setting 2.5, untrimmed, sigma of 30 seeds, tt
      -
-     - 7.26
+     - 6.31
      -
      - ps
      - at most 6
      - S, extracted
    * - Gain error over mismatch
      - Setting 2.5, 30 seeds, tt: mean - 3 sigma, mean, mean + 3 sigma
-     - -2.17
-     - 1.80
-     - 5.76
+     - -1.50
+     - 1.69
+     - 4.89
      - %
      - -3 to +3
      - S, extracted
@@ -182,8 +181,8 @@ agree to the digits printed.
    * - Gain error after READY
      - Setting 2.5, the first pairs after READY
      - 1.16 (ff)
-     - 1.26
-     - 1.26 (tt)
+     - 1.25
+     - 1.25 (tt)
      - %
      - at most 3
      - A, extracted
@@ -197,9 +196,9 @@ agree to the digits printed.
      - W, extracted
    * - Gain error after wake
      - Setting 2.5, last pair of the run (2.96 us after wake), 85 C
-     - 0.94 (ff)
-     - 1.02
-     - 1.98 (ss)
+     - 0.95 (ff)
+     - 1.03
+     - 2.00 (ss)
      - %
      -
      - W, extracted
@@ -222,32 +221,32 @@ agree to the digits printed.
    * - Gain DAC amplifier, phase margin
      - Worst code
      - 55.8 (ff)
-     - not recorded
+     - 69.4
      - 85.4 (ss)
      - degrees
      - at least 45
      - S, extracted
    * - Pump servo, phase margin
      -
-     - 74.8
-     - not recorded
-     - 75.7
+     - 74.8 (ff)
+     - 75.6
+     - 75.7 (ss)
      - degrees
      - at least 45
      - S, extracted
    * - Active power
-     - 5 MHz CLK, a pair every cycle
-     - 1.316 (ss)
-     - 1.4997
-     - 1.723 (ff)
+     - 5 MHz CLK, a pair every cycle, worst code (5), VDD and IBIAS pins
+     - 1.271 (ss)
+     - 1.444
+     - 1.659 (ff)
      - mW
      - at most 1.5, tt
      - A, extracted
    * - Idle power
-     - 5 MHz CLK, no input pairs
-     - 1.307 (ss)
-     - 1.481
-     - 1.689 (ff)
+     - 5 MHz CLK, no input pairs, code 3, VDD and IBIAS pins
+     - 1.129 (ss)
+     - 1.281
+     - 1.465 (ff)
      - mW
      -
      - A, extracted
@@ -300,43 +299,44 @@ halves):
      - 6
      - 7
    * - tt
-     - 1.263
-     - -0.5326
-     - 1.12
      - 1.258
+     - -0.5578
+     - 1.103
+     - 1.251
      - 1.104
-     - 0.9714
+     - 0.9719
      - 1.277
-     - 1.263
+     - 1.258
    * - ss
+     - 1.175
+     - 1.062
+     - 1.216
+     - 1.225
+     - 1.327
+     - 1.525
+     - 1.224
      - 1.191
-     - 1.07
-     - 1.213
-     - 1.221
-     - 1.335
-     - 1.515
-     - 1.21
-     - 1.203
    * - ff
-     - 1.148
-     - -2.805
-     - 0.3391
+     - 1.159
+     - -2.798
+     - 0.3516
      - 1.161
      - 1.218
-     - 1.157
+     - 1.17
      - 1.179
-     - 1.152
+     - 1.15
 
 On a code change that changes n, READY is low for the first pair at every corner (five of
 the seven changes in the amplify bench). The two changes that keep n leave READY high, and
-their first pairs are at most 1.17% off (ss). The specification sets active power at tt,
-where the bench prints 1.5 mW and the same waveform gives 1.4997 mW. At ff the macro draws
-1.723 mW.
+their first pairs are at most 1.13% off (ss). The specification sets active power at tt,
+where it is highest at code 5, 1.444 mW into the VDD and IBIAS pins, and lowest at code 1,
+1.155 mW: each step of n adds 72 uW of starve current in the two amplifying halves. At ff
+the macro draws 1.659 mW at code 5.
 
 Plots
 -----
 
-The plots are made by ``make datasheet-plots DATASHEET_RUNS=PREFIX DATASHEET_COMMIT=84432dd``
+The plots are made by ``make datasheet-plots DATASHEET_RUNS=PREFIX DATASHEET_COMMIT=a0348fa``
 from the waveforms of runs A and W, whose folders are PREFIXamplify_tt, PREFIXwake_tt and so
 on. The script measures the waveforms with the benches' own post script and edge
 measurement, and fails unless every figure that it computes equals the one that the bench
@@ -369,10 +369,11 @@ Limits not met
 
 Three rows of the specification are missed and stand in signoff/pending:
 
-* Input-referred offset: sigma 7.26 ps over 30 seeds at tt against at most 6 ps (run S,
-  extracted halves), after four recorded attempts.
-* Gain error over mismatch at setting 2.5: mean 1.80% and sigma 1.32% over 30 seeds at tt,
-  so -2.17 to 5.76% against -3 to +3% (run S, extracted halves), after three recorded
+* Input-referred offset: sigma 6.31 ps over 30 seeds at tt against at most 6 ps (run S,
+  extracted halves), after four recorded attempts. Earlier draws of the same seeds on the
+  drawn halves read 7.26, 8.47 and 8.33 ps; the rms of the four sigmas is 7.6 ps.
+* Gain error over mismatch at setting 2.5: mean 1.69% and sigma 1.06% over 30 seeds at tt,
+  so -1.50 to 4.89% against -3 to +3% (run S, extracted halves), after three recorded
   attempts. The recorded run at ff (``make gain-mismatch``, commit be5bd52, extracted
   halves) gives -4.88 to 0.60% at code 1 and -1.21 to 4.31% at code 5.
 * Model agreement: the model's gain is 1.81 to 2.80% from the transistors' at setting 2.5

@@ -83,10 +83,10 @@ First review
        calibration; EN rising waits for PD low.
      - Logic bench (``make logic-test``); whole-circuit decks review_search (PD at SAR
        step 3, 10 us of sleep) and review_enable (EN rising during PD), ``make review``
-     - Logic bench: failures = 0. Decks at tt: READY stays low and the preset stays off
-       through the sleep; wake connects the preset and runs the whole calibration, with
-       READY 4.75 us (search case) and 4.65 us (enable case) after PD falls, and the gain
-       at code 3 is 2.28% high after it in both
+     - Logic bench: failures = 0. Decks at tt (work tree of a0348fa, extracted halves):
+       READY stays low and the preset stays off through the sleep; wake connects the
+       preset and runs the whole calibration, with READY 4.75 us (search case) and 4.65 us
+       (enable case) after PD falls, and the gain at code 3 is 1.25% high after it in both
    * - 8
      - PD cut the bias before the hold switch opened.
      - Serious
@@ -235,6 +235,28 @@ The third review read the first whole circuit, its benches and its CI figures.
      - The reference keeps only its two legs, and the gain legs are a thermometer of five
        units, so at most four legs (80 uA) are dumped.
      - DAC bench: reference current 40.1 uA (tt)
+
+Fourth review
+-------------
+
+Only finding 23 of this review has a row so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 20 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure
+   * - 23
+     - Power judged at code 3, VDD pin only. Codes 4 and 5 drew 1.579 and 1.651 mW.
+     - Serious
+     - Preset legs stop once the pump tracks (115 uA).
+     - Rows power and power_every_code, worst code
+     - 1.444 mW, code 5, VDD and IBIAS (amplify, tt, extracted)
 
 Found while building
 --------------------

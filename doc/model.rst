@@ -110,9 +110,9 @@ starts low with no edge must match the first.
 Results
 -------
 
-The model bench ran at each corner through ``signoff sim signoff/tda.toml model --corner C``
-on the work tree of this issue (tt: ``make model-params``; ss and ff: runs in their own
-folders), with the halves extracted. The model's figures come from the model, with its
+The model bench ran at each corner in ``signoff run signoff/tda.toml`` on the work tree of
+commit a0348fa, with the halves extracted; model/nominal.params comes from
+``make model-params`` on the same tree. The model's figures come from the model, with its
 parameters from block simulations at that corner; the transistor gain comes from the
 transistor run.
 
@@ -151,7 +151,7 @@ transistor run.
      - 0
      - 0: met
    * - alpha
-     - 0.517
+     - 0.520
      - 0.706
      - 0.446
      - 0.2 to 0.9 (plan)

@@ -139,12 +139,13 @@ extracted). The gain over mismatch moved less than the table: from -1.68 to 6.88
 
 **The larger threshold stage cost power.** With the replicas' threshold stages at four
 times the area, active power rose from 1.488 to 1.4997 mW at tt (amplify bench, extracted
-halves, signoff run of be5bd52), 0.3 uW under the 1.5 mW limit: X ramps slowly through
-the wider inverter and its crossing current grows. Its two W=8 L=0.15 PMOS devices also
-leak, and the power-down current rose from 4.57 to 6.84 uA at ff and 85 C (wake bench,
-same run; a stretch row). The sleep bench puts the rise in tda_amplifier (6.02 against
-3.73 uA, ff, schematic), where the halves are the only change. Not mended yet: a threshold stage with a longer PMOS, now
-possible without the clamp, would cut both and keep the area.
+halves, signoff run of be5bd52), 0.3 uW under the 1.5 mW limit at code 3 on the VDD pin
+alone (the Power entry below has every code): X ramps slowly through the wider inverter
+and its crossing current grows. Its two W=8 L=0.15 PMOS devices also leak, and the
+power-down current rose from 4.57 to 6.84 uA at ff and 85 C (wake bench, same run; a
+stretch row). The sleep bench puts the rise in tda_amplifier (6.02 against 3.73 uA, ff,
+schematic), where the halves are the only change. Not mended yet: a threshold stage with a
+longer PMOS, now possible without the clamp, would cut both and keep the area.
 
 **The extracted halves seemed to double the gain sigma.** Offset-bench runs with
 mismatch in the halves only (8 seeds, tt) gave 0.53% with the schematic halves and 1.01%
@@ -255,6 +256,33 @@ under Control logic). At the first tracking cycle the biases had recovered (VCAS
 4.5 mV under its level; VREF, VGAIN and VBP within 0.15 mV), and replica D lagged C by
 5.8 ps. Fix: the reset in the control logic. Wake then took 1.16 us at ss and 0.96 us at
 ff, both at 85 C (wake bench, extracted halves, on the branch that made the fix).
+
+Power
+-----
+
+**Active power was over its limit at codes 4 and 5, and the bench judged code 3 alone.**
+The amplify bench averaged the VDD source over the first block of pairs, which runs at
+code 3, and left out the power that goes into IBIAS from its own source. Every starve
+current runs all the time, so the halves draw 160 + 40·n uA and each step of n adds 72 uW.
+Read per code over whole cycles, into both pins, the circuit drew 1.363, 1.435, 1.507,
+1.579 and 1.651 mW at codes 1 to 5 (amplify bench, extracted halves, tt). The active
+bench, which gives each block its own supply at code 5, showed that the preset drew 115 uA
+while the pump tracked: its legs ran into its diode or into VSS whenever the macro was
+awake, although the diode drives Vctrl only during the search. Fix: the legs run while the
+diode-side switch gate is high, which falls tens of ns after CONNECT, so they stop only
+once both switches are open. The amplify bench now reads both pins, with the flip-flop
+loads on a supply of their own, prints the worst code's power with the code, and reads
+1.155 to 1.444 mW over codes 1 to 5 (worst at code 5). At tt every gain, start-up and
+code-change figure stayed within 0.013% (amplify bench before and after), and against the
+amplify runs of 84432dd the gain errors by code moved by at most 0.016% at ss and ff. The
+preset now settles from a stopped diode on its bench (73 ns at tt, against 40 ns with its
+legs already running), which is the condition at enable in the whole circuit too. The
+plan's aim of 1.40 mW at code 5 is not reached. The next consumers that run whatever the
+code are the gain DAC's legs and amplifiers (206 uA) and the pump's steered 100 uA, whose
+cut would lower the loop gain and move the pump's static offset while code 1 at ff has
+0.2% of gain margin. The preset's two added gates changed the netlist and with it the
+seeded mismatch draws: the offset bench read 6.31 ps against 7.26 ps with a per-seed
+correlation of 0.20, so that is another draw of the same seeds, not a better circuit.
 
 Control logic
 -------------

@@ -75,28 +75,28 @@ tda_core as a block of its own.
 
 ## Results
 
-The whole-circuit figures come from `signoff run signoff/tda.toml` on commit be5bd52 (the
-circuit of this release; later commits changed documents and the pending list), with the
-four half cells simulated as their extracted layout (capacitance only) and every other
-block as its schematic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff
+The whole-circuit figures come from `signoff run signoff/tda.toml` on the work tree of
+commit a0348fa (the circuit of this release; the commit after it changed documents and
+the pending list), with the four half cells simulated as their extracted layout
+(capacitance only) and every other block as its schematic. The corners are tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff
 (1.98 V, 85 C); wake and power-down are at 85 C.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
-| Gain error at setting 2.5 | at most 3% | 1.26% tt, 1.22% ss, 1.16% ff | met |
+| Gain error at setting 2.5 | at most 3% | 1.25% tt, 1.23% ss, 1.16% ff | met |
 | Worst gain error over codes 0 to 7, typical | at most 3% | 1.28% (code 6) | met |
-| Worst gain error over codes 0 to 7, every corner | at most 3% | 1.28% tt, 1.52% ss (code 5), 2.81% ff (code 1) | met, 0.2% margin at ff |
-| Deviation from the best-fit line, +-100 ps | at most 2% | 0.093% (code 4) | met |
-| Input-referred offset, sigma of 30 seeds | at most 6 ps | 7.26 ps | missed, pending |
+| Worst gain error over codes 0 to 7, every corner | at most 3% | 1.28% tt, 1.53% ss (code 5), 2.80% ff (code 1) | met, 0.2% margin at ff |
+| Deviation from the best-fit line, +-100 ps | at most 2% | 0.084% (code 5) | met |
+| Input-referred offset, sigma of 30 seeds | at most 6 ps | 6.31 ps (7.6 ps as the rms of the four extracted draws' sigmas, 120 seeds) | missed, pending |
 | Enable to READY | at most 10 us | 4.65 us at every corner | met |
-| Gain error in the first cycles after READY | at most 3% | 1.26% tt, 1.22% ss, 1.16% ff | met |
+| Gain error in the first cycles after READY | at most 3% | 1.25% tt, 1.23% ss, 1.16% ff | met |
 | Wake after 100 us of power-down | at most 2 us | 1.16 us ss, 0.96 us ff | met |
 | Replica loop, ratio of successive errors | 0 to 0.9 | 0.29 ss, 0.48 tt, 0.63 ff | met |
-| Active power | at most 1.5 mW | 1.4997 mW (idle 1.481 mW) | met, 0.3 uW margin |
+| Active power, worst of codes 0 to 7, VDD and IBIAS pins | at most 1.5 mW | 1.444 mW at code 5 (1.155 mW at code 1, 1.299 mW at code 3) | met, 56 uW margin |
 | Gain DAC amplifier, phase margin | at least 45 degrees | 55.8 ff to 85.4 ss | met |
 | Pump servo, phase margin | at least 45 degrees | 74.8 to 75.7 | met |
-| First pair after a code change with READY high, off by over 3% (own row) | 0 | 0 (READY low for the 5 changes of n; at most 1.17% for the 2 that keep n) | met |
-| Gain over mismatch at setting 2.5, mean +- 3 sigma of 30 seeds (own row) | -3 to +3% | -2.17 to 5.76% (mean 1.80%, sigma 1.32%) | missed, pending |
+| First pair after a code change with READY high, off by over 3% (own row) | 0 | 0 (READY low for the 5 changes of n; at most 1.13% for the 2 that keep n) | met |
+| Gain over mismatch at setting 2.5, mean +- 3 sigma of 30 seeds (own row) | -3 to +3% | -1.50 to 4.89% (mean 1.69%, sigma 1.06%) | missed, pending |
 | Power-down current (stretch) | at most 1 uA | 6.84 uA at ff | missed, gates nothing |
 | Model gain against the transistors at setting 2.5 | at most 1.5% | 2.04% tt, 2.80% ss, 1.81% ff | missed, pending |
 | Model deviation from the best-fit line, +-250 ps (stretch) | at most 3% | 0.0001% tt and ff, 6.25% ss (code 5 leaves its linear range at 185 ps) | missed at ss, gates nothing |
@@ -109,22 +109,27 @@ Gain error by code, in percent (amplify bench, same run):
 
 | Corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.26 | -0.53 | 1.12 | 1.26 | 1.10 | 0.97 | 1.28 | 1.26 |
-| ss | 1.19 | 1.07 | 1.21 | 1.22 | 1.34 | 1.52 | 1.21 | 1.20 |
-| ff | 1.15 | -2.81 | 0.34 | 1.16 | 1.22 | 1.16 | 1.18 | 1.15 |
+| tt | 1.26 | -0.56 | 1.10 | 1.25 | 1.10 | 0.97 | 1.28 | 1.26 |
+| ss | 1.18 | 1.06 | 1.22 | 1.23 | 1.33 | 1.53 | 1.22 | 1.19 |
+| ff | 1.16 | -2.80 | 0.35 | 1.16 | 1.22 | 1.17 | 1.18 | 1.15 |
 
-Two rows are met with little margin. Active power printed 1.5 mW (1.4997 mW read from the
-same waveform): the replicas' larger threshold stages, which brought the offset from 13.6
-to 7.3 ps, added 12 uW of crossing current. Code 1 at ff reads -2.81%. The power-down
-current rose from 4.57 to 6.84 uA (ff, 85 C) with the same threshold stages, whose short
-PMOS devices leak; the row is a stretch row.
+One row is met with little margin: code 1 at ff reads -2.80%. Active power is highest at
+code 5, because the halves' starve currents grow by 40 uA a step of n, and it is read
+into both the VDD and IBIAS pins (IBIAS takes 7.7 uW) over each code's whole cycles; the
+plan's aim of 1.40 mW at code 5 is not reached (doc/analysis.rst, Active current). The
+power-down current rose from 4.57 to 6.84 uA (ff, 85 C) with the replicas' larger
+threshold stages, whose short PMOS devices leak; the row is a stretch row.
 
-The model, logic and flow rows come from runs of the model, logic and flow benches on the
-work tree of this issue (`signoff sim signoff/tda.toml BENCH --corner C`); the model's
+The offset and the gain over mismatch are another draw of the same 30 seeds: the devices
+added to the preset change the netlist, and the seeded draws with it (per-seed
+correlation 0.20 against the run of be5bd52, which read 7.26 ps and -2.17 to 5.76%). The
+improvement is not a design change.
+
+The model, logic and flow rows come from the same run; the model's
 figures are from the model, its parameters from block simulations at the same corner with
 the extracted halves, and its comparison from a transistor run (doc/model.rst).
 
-The drawn halves (signoff/tda_halves.toml, same run) pass DRC with no error in the kit's
+The drawn halves (`signoff run signoff/tda_halves.toml`, SIGNOFF PASS, same work tree) pass DRC with no error in the kit's
 KLayout deck and in Magic's full rules, match the schematic in LVS, and meet their own
 row: replica C's current-starved delay is 2.39 ns (tt), 2.72 ns (ss) and 2.33 ns (ff),
 at least 0.9 ns. The cell is 91.4 by 298.2 um with 2121 fF of wiring; its planted fault
@@ -150,7 +155,7 @@ logic, the drawn halves, the routed logic and the benches' stimulus), the logic 
 |---|---|
 | `make layout` | layout/halves.py: Magic's device generators, placed and wired, into build/layout/tda_halves.gds |
 | `make picture` | doc/layout_halves.png from that GDS |
-| `make block-NAME CORNER=...` | One block bench of benches/blocks at tt, ss, ff or a crossing: core, replica, kicks, terms, bias, dac, preset, pfd, cp, saff, hold, sleep, ctrl, sizing |
+| `make block-NAME CORNER=...` | One block bench of benches/blocks at tt, ss, ff or a crossing: core, replica, kicks, terms, bias, dac, preset, pfd, cp, saff, hold, sleep, active, ctrl, sizing |
 | `make gain-terms CORNER=... [WHOLE=folder]` | Core, terms and kicks benches, then the gain-terms table of doc/analysis.rst |
 | `make -j6 crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges |
 | `make gain-mismatch` | The offset bench's 30 seeds at codes 1 and 5 at ff (MISMATCH_CORNER) |
@@ -180,8 +185,8 @@ with an empty HOME, rc 0. The amplify bench (22.4 us of circuit time at each of 
 corners, 40 to 47 minutes each with the other benches sharing the cores) is the longest,
 so its time-out is 90 minutes. The model bench adds 4 to 10 minutes a corner beside it,
 and its planted fault runs it again at every corner after the specification's checks.
-Three clean-clone runs with the model and the flow (commits 61e2f78, 930afb2 and 1acd7ef)
-did not finish: the flow hung in Yosys' technology mapping whenever Yosys' temporary
-folder lay under the clone in /tmp/ci/maiden-stretch (doc/notes.rst, Real-number model).
-The flow now keeps its temporary files in /tmp and runs in `make build`; a clone at
-such a path then routes in about 6 minutes. This commit has not yet had a whole CI run. CI is over the 30 minutes that it aims at.
+The whole `signoff run signoff/tda.toml` of the results above took 87 minutes on the work
+tree (63 for the specification's checks, 24 for the faults), with other simulations
+sharing the cores. The flow keeps Yosys' temporary files in /tmp, where its ABC pass
+does not hang (doc/notes.rst, Real-number model), and runs in `make build`. CI is over the
+30 minutes that it aims at.
