@@ -89,7 +89,7 @@ xfb2 0 outb 0 0 vdd vdd qb2 sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save i(vbias_block) i(vgain_block) i(vpreset_block) i(vpfd_block) i(vpump_block) i(vcomparator_block)
-+ i(vcore_block) i(vhalves_block) i(vbias_supply) v(ibias)
++ i(vcore_block) i(vhalves_block) v(ibias)
 tran 1n 1.6u
 
 * two whole cycles, once the loop and the biases have settled from the starting Vctrl
