@@ -179,10 +179,11 @@ script and, through signoff, DRC and extraction), Netgen, KLayout (DRC and the p
 Yosys, OpenROAD and the OpenROAD flow scripts under FLOW_HOME (the logic's flow), and the
 SKY130 kit under PDK_ROOT. CI installs make, gawk and diffutils from Debian and numpy and pytest from PyPI. The datasheet plots also need matplotlib from PyPI, which CI does not install.
 
-The last clean-clone CI run is that of commit d79d1c7: 73 minutes (4399 s) on this
-machine's 8 cores, with an empty HOME, rc 0 (tda SIGNOFF OPEN on the three pending rows,
-tda_halves SIGNOFF PASS, every planted fault caught); the commit after it changed this
-paragraph only. Its figures equal those of the results above. The amplify bench (22.4 us
+A clean-clone CI run of commit d79d1c7 took 73 minutes (4399 s) on this machine's 8
+cores, with an empty HOME, rc 0 (tda SIGNOFF OPEN on the three pending rows, tda_halves
+SIGNOFF PASS, every planted fault caught), and its figures equal those of the results
+above. Later commits changed only this paragraph and the active-current bench's list of
+saved vectors. The amplify bench (22.4 us
 of circuit time at each of three corners, 40 to 47 minutes each with the other benches
 sharing the cores) is the longest, so its time-out is 90 minutes. The model bench adds 4
 to 10 minutes a corner beside it, and its planted fault runs it again at every corner
